@@ -1,0 +1,53 @@
+# winc build, tests and benches
+SIGNOFF  ?= signoff
+CONFIG   := signoff/winc.toml
+CORNER   ?= tt
+PYTHON   ?= python3
+export TMPDIR ?= /tmp
+
+BENCHES := ota lshift supply system tuned offset
+
+.PHONY: all build deps test tune plots signoff lock clean $(BENCHES)
+
+all: build
+
+# PYTHON PACKAGES
+build/.deps:
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	touch $@
+
+deps: build/.deps
+
+# CONTROL LOGIC
+build/ctrl/winc_ctrl.spice: rtl/winc_ctrl.sv flow/synth.tcl flow/spice_netlist.py
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth.log -c flow/synth.tcl
+	$(PYTHON) flow/spice_netlist.py build/ctrl/winc_ctrl.v $@
+
+build: build/ctrl/winc_ctrl.spice
+
+# TESTS
+test: build/.deps build
+	$(PYTHON) -m pytest -q tests
+
+# BENCHES
+tune: build/.deps build
+	$(SIGNOFF) sim $(CONFIG) tuned --corner $(CORNER)
+
+$(BENCHES): build/.deps build
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# PLOTS, FROM THE TUNED BENCH OF THIS CORNER
+plots: tune
+	$(PYTHON) doc/plot_response.py $(CORNER)
+
+# SIGN-OFF
+lock:
+	$(SIGNOFF) lock
+
+signoff: build/.deps build
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

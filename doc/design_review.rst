@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before circuit work against the specification alone, by working concrete cases through it by hand and with small numerical models of the ladder. Nothing was simulated in the review itself, so each row names the bench or test that confirms the fix. A second reading of the plan added the last row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the triode gate on VC, the channel follows the input common mode and Gm moves about 1.3 per volt of it. THD is about -27 dB at tt, 200 mV peak, 200 kHz.
+     - blocker
+     - The triode device is split in two halves and its gate is held a fixed overdrive above their midpoint by a replica fed with Ig. VC sets Ig through the tuning converter.
+     - ``ota.gm_cm_pct`` at every corner; ``tuned.thd_db`` at every corner
+   * - 2
+     - At ss, 3.0 V, -20 C the tail has 0.38 to 0.49 V at rest and falls into triode at the input trough.
+     - blocker
+     - Pair in moderate inversion, long tails with Vdsat of 0.15 V at most, and a headroom rule at VCM +- 0.2 V and +- 0.3 V.
+     - ``ota.headroom_mv`` at ss; ``tuned.thd_db`` at ss
+   * - 3
+     - A mirror in the signal path puts a 14 MHz pole behind half the signal. The edge moves to 1.07 MHz with 2.1 dB ripple.
+     - blocker
+     - Single-sided folded output with no mirror, and an excess-phase budget of +- 0.3 degrees per OTA.
+     - ``ota.phase_deg`` at every corner; ``tuned.edge_mhz`` and ``tuned.ripple_db``
+   * - 4
+     - The offset budget summed exactly to the 75 mV limit, and the offset bench held VC at a nominal value.
+     - major
+     - Targets of 10 mV mean and 16 mV sigma, and every sample is tuned by the tester's Gm search before VOUT is read.
+     - ``offset.vos_mv`` (30 samples); a 200-sample make target later
+   * - 5
+     - The VOUT load was undefined, and 0.25 pF moves the edge by 2.7 %.
+     - major
+     - Load specified as 0.10 +- 0.05 pF. C3 is sized for 0.10 pF.
+     - ``tuned.edge_min_load_mhz`` and ``tuned.edge_max_load_mhz``
+   * - 6
+     - With VDD up and VDDL off, every cross-coupled shifter settles by mismatch, and seven of eight states are not normal mode.
+     - major
+     - Each shifter holds its true output low from the VDD domain while VDDL is off.
+     - ``system.startup_errors`` at every corner; ``lshift.errors``
+   * - 7
+     - In the Gm monitor N1 is held only by the gyrator and OTA5, so its level and the Gm reading drift, and the grid's low end follows another law.
+     - major
+     - S3 also closes in mode 01. The tester waits 10 C1/Gm after each VC step, drops points under 10 % of the target and interpolates only inside a bracket.
+     - Gm-monitor checks of ``system`` at the nominal and the lowest grid VC; pytest case with a grid starting below turn-on
+   * - 8
+     - The C-monitor check took the pad's 0.3 pF as part of C1.
+     - major
+     - The check compares C(10) - C(11) with the corner's expected C1 within +- 15 %.
+     - C-monitor check of ``system`` at every corner, ss and ss_hot among them
+   * - 9
+     - A whole-circuit transient with CLK at 50 MHz takes 15 to 20 minutes a corner.
+     - minor
+     - The system bench runs CLK at 4 MHz. Timing at 50 MHz belongs to the logic's flow.
+     - CI time of one full run, printed by ``.ci/run``
+   * - 10
+     - Capacitive coupling from VDD-following nodes onto N1 to N3 leaves 33 to 36 dB of supply rejection.
+     - minor
+     - Design target 34 dB, and VDD-following capacitance onto each node kept under 15 fF.
+     - ``tuned.psrr_db`` at every corner
+   * - 11
+     - The level shifters were never simulated at their worst supply pair. A slow part at -20 C with VDDL at 1.08 V and VDD at 3.6 V gives the input NMOS under 0.3 V of overdrive against the strongest PMOS, and a shifter that sticks there leaves gm_sel low so the part cannot be tuned.
+     - major
+     - The shifter is sized for that pair and has its own bench, with both transitions, the VDDL-off default and real switch loads.
+     - ``lshift.errors`` at ss with VDD at 3.6 V (project row ``lshift_worst_supply``)

@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures name the run that showed them.
+
+OTA excess phase from the side A source node
+--------------------------------------------
+
+The plan's phase budget took only the fold, source and midpoint poles. Scratch AC runs of one OTA showed about 1.6 degrees of lead when only ``inn`` moves and about 1 degree of lag when only ``inp`` moves, because the capacitance at side A's source reaches the output through the pair. Symmetric drive hides it, and in the ladder no OTA is driven symmetrically.
+
+Fix: two small MIM capacitors from ``inn`` and ``inp`` into the source of the sink cascode cancel both terms. They are not placed on the fold node, which follows VDD. The ota bench now reports the worst of ``inp``-only, ``inn``-only and symmetric drive as ``phase_deg`` (within 0.17 degrees at every corner, ``signoff sim`` of bench ota).
+
+Pair current falling with VC
+----------------------------
+
+Ig flows into the degeneration midpoint and half of it leaves through each pair source. With fixed 9.3 uA tails the pair current would fall as VC raises Ig. Fix: each tail is 9.3 uA plus a matched Ig/2 sink, so the pair carries 9.3 uA at every VC and no current is added at the fold node.
+
+Floating substrate node of the analog pad
+-----------------------------------------
+
+The first system and supply decks failed their operating point and fell back to a transient one, with a singular matrix at ``xpad.xnclamp.sub!``. The kit's IO cells tie their resistor bodies to ``sub!``, which floats unless the deck ties it. Fix: every deck with the pad declares ``.global sub!`` and ties it to ground.
+
+Synthesised logic stalling the transient
+----------------------------------------
+
+The system bench stopped with "timestep too small" (1.25e-20 s) at a clock edge at 105.5 us, on nodes of winc_ctrl and of the gm_sel shifter (``signoff sim`` of bench system at tt). A deck with the logic alone failed the same way at clock edges, at times that moved with the clock source and the options but not with the integration method or reltol. The cause was that the synthesised netlist had no capacitance on any net between the kit's cells, which no routed block has. Fix: the netlister adds an estimated wire load to every net (1 fF plus 0.5 fF a pin), the configuration adds ``cshunt=1e-17`` and ``abstol=1e-10`` as convergence aids, and TEST moves 100 ns after a clock edge in the bench. The logic-only deck then ran the whole sequence (116 us) cleanly.
+
+Gm monitor reading through the pad resistor
+-------------------------------------------
+
+In the Gm monitor the tester's current passes through the 584 Ohm series resistor of the analog pad cell, and N1 follows TGM through S3. The reading is then about Gm/(1 + 2 Gm R_pad), 0.9 % low, so the tuned VC is about 10 mV high and the edge about 0.9 % high (end-to-end pytest case on the behavioural core). This is inside the 1.5 % tuning-residual share of the edge budget and is not corrected. The strict pytest case stays in as a known miss.
+
+Supply rejection of the first-cut OTA
+-------------------------------------
+
+The tuned filter gave 20.3 dB of supply rejection at 1 MHz against 30 dB (``signoff sim`` of bench tuned at tt). The supply response was -36.7 dB at 1 kHz and rose to -27.3 dB at 1 MHz. Each OTA's output current followed VDD by about 36 nS at low frequency, and VDD-following capacitance reached the ladder nodes above 100 kHz. The fold nodes follow VDD, and through the pair's Cgd they coupled the supply onto every filter node. The bias lines took supply ripple through the Cgd of the devices hung on them, and the fold gate replica had its own capacitance to VSS, so vbp lagged VDD.
+
+Fix: the pair drains are cascoded with their gates on the triode gate, which follows the input common mode and not VDD. The cut switches are five times wider, the sink cascode bias is two wide diodes instead of one long one, the fold gate replica shares one cascode on vbnc and drops its mid-supply divider, and a 3.5 fF capacitor from the fold node to VSS cancels what the fold cascode's junction and Cgd put on it. The first attempt at this fix gave 32.5 dB at tt (``signoff sim`` of bench tuned at tt) and brought up the three failures below.
+
+Pair out of saturation behind its cascode
+-----------------------------------------
+
+With the pair drains cascoded from the triode gate, the pair's Vds no longer grows with the input. With one input at VCM + 0.3 V and the other at VCM - 0.3 V the pair on the high side left saturation by 25 mV at ss and by 48 mV at ff_cold, and at VCM +- 0.2 V it kept only 89 to 102 mV (``signoff sim`` of bench ota, each corner at its own tuned VC). A cascode four times wider gained 50 mV and added enough junction capacitance to spread the phase trim over corners. Fix: the triode units went from L = 6 um to 7.5 um. Gm then needs about 25 % more overdrive, which lifts the triode gate and the cascode gates with it, so the worst margin is now 138 mV at VCM +- 0.2 V and 28 mV at VCM +- 0.3 V, with a 40 um cascode and the phase trims set again at tt.
+
+Bias resting at zero current
+----------------------------
+
+After the rework of the bias the supply bench at tt settled with vbnc at 0.40 V, vbp at VDD and 66 uA of supply current, and VOUT at ground (``signoff sim`` of bench supply at tt). The new cascode of the reference branch takes its gate from vbnc, which that same branch sets, so the bias has a second state with no current. The operating point found the right state and a ramped supply did not. Fix: a tail copy of 5 % that bypasses the cascode always runs the reference. The supply bench then started at all five corners (0.207 to 0.216 mA).
+
+Excess phase with VC held at the typical setting
+------------------------------------------------
+
+The ota bench took every corner at the typical part's VC, so Gm was 4.2 uA/V at ss_hot and 7.5 uA/V at ff_cold, and the phase, headroom and output resistance it printed belonged to a state the tester never leaves a part in. Fix: the bench prints Gm at the typical VC for its own row and then moves VC by a secant search until Gm is 6.2 uA/V, and takes every other figure there.
+
+Tuning range at the slow, hot corner
+------------------------------------
+
+With the longer triode units each Gm needs about 25 % more Ig, and the tuned bench at ss_hot set VC to 2.75 V for its 6.83 uA/V target, 50 mV under the top of the tester's grid (``signoff sim`` of bench tuned at ss_hot). Mismatch or a low supply would then leave no bracket. Fix: the tuning converter's NMOS went from L = 23 um to 18.4 um, which returns Ig to its old scale. The typical part now tunes at VC = 1.820 V (``signoff sim`` of bench tuned at tt).
+
+System bench stalling in the pad cell
+-------------------------------------
+
+The system bench stopped with "timestep too small" at ss_hot 0.31 us into the power-up, on the branch of the pad ring's supply, and at ss at 78.25 us on a node of the gm_sel shifter (``signoff sim`` of bench system at both corners). At ss_hot the stall sat at the same instant with a larger node shunt, a lower gmin, trapezoidal integration and a 1 Ohm supply resistor, and went away only when the pad cell was taken out, so it lies in the kit's pad cell with its ring supply near 0.19 V. A DC sweep of that supply over the pad alone is smooth, so the trouble is in its charges. Fix: the bench holds the pad ring's supply at VDD from the start, as when the chip's IO ring is powered before the macro. With that change the ss deck ran through 80 us, past the point where it had stopped.
