@@ -1,13 +1,16 @@
 # winc build, tests and benches
 SIGNOFF  ?= signoff
 CONFIG   := signoff/winc.toml
+CORE     := signoff/winc_core.toml
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  ?= klayout
 CORNER   ?= tt
 PYTHON   ?= python3
 export TMPDIR ?= /tmp
 
 BENCHES := ota lshift supply system tuned offset
 
-.PHONY: all build deps test tune plots signoff lock clean $(BENCHES)
+.PHONY: all build deps layout test tune plots signoff lock clean $(BENCHES)
 
 all: build
 
@@ -25,7 +28,14 @@ build/ctrl/winc_ctrl.spice: rtl/winc_ctrl.sv flow/synth.tcl flow/spice_netlist.p
 	yosys -q -l build/ctrl/synth.log -c flow/synth.tcl
 	$(PYTHON) flow/spice_netlist.py build/ctrl/winc_ctrl.v $@
 
-build: build/ctrl/winc_ctrl.spice
+# LAYOUT OF THE CORE
+build/layout/winc_core.gds: $(wildcard layout/*.py)
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/winc_core.py
+
+layout: build/layout/winc_core.gds
+
+build: build/ctrl/winc_ctrl.spice build/layout/winc_core.gds
 
 # TESTS
 test: build/.deps build
@@ -38,6 +48,11 @@ tune: build/.deps build
 $(BENCHES): build/.deps build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
+# CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
+.PHONY: crossings
+crossings: build/.deps
+	$(PYTHON) benches/crossings.py
+
 # PLOTS, FROM THE TUNED BENCH OF THIS CORNER
 plots: tune
 	$(PYTHON) doc/plot_response.py $(CORNER)
@@ -47,6 +62,7 @@ lock:
 	$(SIGNOFF) lock
 
 signoff: build/.deps build
+	$(SIGNOFF) run $(CORE)
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -13,13 +13,17 @@ ven en 0 {vdd}
 venn en_n 0 0
 
 * BIAS
-* The four spare tuning currents are sunk near the triode gate level of an OTA, so the bias draws what it
-* draws in the filter.
+* The four spare tuning currents are sunk at the DC level of the device's own Ig input, which is where
+* the other four OTAs hold them in the filter. The sink is quiet in AC, because in the filter each of
+* those inputs moves with its own OTA's signal and not with this one's.
 xbias vddb 0 iref vc vbt vbg vbnc vbp vbpc ig1 ig2 ig3 ig4 ig5 winc_bias
-vig2 ig2 0 1.9
-vig3 ig3 0 1.9
-vig4 ig4 0 1.9
-vig5 ig5 0 1.9
+eig igf 0 ig1 0 1
+rig igf igs 1m
+cig igs 0 1
+vig2 ig2 igs 0
+vig3 ig3 igs 0
+vig4 ig4 igs 0
+vig5 ig5 igs 0
 
 * INPUTS: COMMON MODE, OWN OFFSETS, AND A DIFFERENTIAL SOURCE SPLIT BY TWO GAINS
 vcm cm 0 {vcm}
@@ -90,6 +94,20 @@ let vc_tuned_v = $vb
 let gm_tuned_uav = $gb
 echo "vc_tuned_v = $&vc_tuned_v"
 echo "gm_tuned_uav = $&gm_tuned_uav"
+
+* GM FROM EACH INPUT AT THE TUNED VC
+* The ladder's DC gain is -6.02 dB + 40 log10(gm_inp / gm_inn), so the two must match.
+alter eip gain=0
+alter ein gain=1
+dc vd -0.05 0.05 0.1
+let gm_inn_uav = (i(lhold)[0] - i(lhold)[1]) / 0.1 * 1e6
+alter ein gain=0
+alter eip gain=1
+let gm_inp_uav = $gb
+let gm_ratio_pct = (gm_inp_uav / gm_inn_uav - 1) * 100
+echo "gm_inp_uav = $&gm_inp_uav"
+echo "gm_inn_uav = $&gm_inn_uav"
+echo "gm_ratio_pct = $&gm_ratio_pct"
 
 * SUPPLY CURRENTS AND OFFSET CURRENT AT REST
 * ibias_ua includes the five tuning currents.

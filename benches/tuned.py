@@ -36,6 +36,8 @@ def main():
         "cpad_pf": tuning.c_reference * 1e12,
         "gm_target_uav": tuning.target * 1e6,
         "gm_points": int(tuning.grid.size),
+        # highest Gm of the sweep over the target: the tuning range left at this corner
+        "gm_range": float(max(tuning.gm) / tuning.target),
         "edge_mhz": figures.edge / 1e6,
         "edge_min_load_mhz": figures.edge_min_load / 1e6,
         "edge_max_load_mhz": figures.edge_max_load / 1e6,

@@ -30,24 +30,41 @@ xnn2 nn1 nn1 vss vss sg13_hv_nmos w=10u l=1u $ lower diode, same size
 * and sink draw. The branch is doubled at the OTA's current density because its mismatch is common to
 * all five OTAs and adds up in the filter's output offset. The copies share one cascode on the quiet
 * vbnc line, because any capacitance from vbp to VSS lets vbp lag VDD and moves every fold source.
-xpfs pfs vss vdd vdd sg13_hv_pmos w=100u l=0.5u m=2 $ fold switch replica
-xpfd pfx vbp pfs vdd sg13_hv_pmos w=30u l=12u ng=2 m=2 $ two fold sources, 37.2 uA
+xpfs1 pfs vss vdd vdd sg13_hv_pmos w=100u l=0.5u $ fold switch replica, one for each fold source
+xpfs2 pfs vss vdd vdd sg13_hv_pmos w=100u l=0.5u
+xpfd1 pfx vbp pfs vdd sg13_hv_pmos w=30u l=12u ng=2 $ two fold sources, 37.2 uA
+xpfd2 pfx vbp pfs vdd sg13_hv_pmos w=30u l=12u ng=2
 xpfc vbp vbpc pfx vdd sg13_hv_pmos w=40u l=0.5u ng=4 $ four fold cascodes, same density as the OTA's
 xnfk vbp vbnc nfp vss sg13_hv_nmos w=20u l=1u ng=4 $ cascode of all four copies, narrow with shared drains for little junction on vbp
-xnft nfp vbt nft vss sg13_hv_nmos w=40u l=12u ng=2 m=2 $ two tail copies
-xnfts nft vdd vss vss sg13_hv_nmos w=20u l=0.6u m=2 $ tail switch replicas
-xnfd nfp vbt nfs vss sg13_hv_nmos w=40u l=12u ng=2 m=2 $ two sink copies
-xnfs nfs vdd vss vss sg13_hv_nmos w=20u l=0.6u m=2 $ sink switch replicas
+xnft1 nfp vbt nft vss sg13_hv_nmos w=40u l=12u ng=2 $ two tail copies
+xnft2 nfp vbt nft vss sg13_hv_nmos w=40u l=12u ng=2
+xnfts1 nft vdd vss vss sg13_hv_nmos w=20u l=0.6u $ tail switch replicas
+xnfts2 nft vdd vss vss sg13_hv_nmos w=20u l=0.6u
+xnfd1 nfp vbt nfs vss sg13_hv_nmos w=40u l=12u ng=2 $ two sink copies
+xnfd2 nfp vbt nfs vss sg13_hv_nmos w=40u l=12u ng=2
+xnfs1 nfs vdd vss vss sg13_hv_nmos w=20u l=0.6u $ sink switch replicas
+xnfs2 nfs vdd vss vss sg13_hv_nmos w=20u l=0.6u
 
 * TUNING CONVERTER
+* The Ig sources feed the triode gate, which sits up to 2.6 V at the top of the grid on a 3.0 V supply.
+* L = 2.7 um keeps their Vdsat under that compliance, so Gm still rises with VC at VDD - 0.2 V. W stays at
+* 10 um because the drain junction loads the bootstrapped gate and moves the OTA's excess phase.
 xvc vpg vc vss vss sg13_hv_nmos w=1u l=18.4u $ long L sets the Gm scale, so the slow, hot part tunes well inside the grid; saturated up to VC = VDD - 0.2 V
-xpg vpg vpg vdd vdd sg13_hv_pmos w=10u l=8u m=2 $ twice a copy, so Ig is half the converter current
-xpg1 ig1 vpg vdd vdd sg13_hv_pmos w=10u l=8u $ Ig to OTA 1
-xpg2 ig2 vpg vdd vdd sg13_hv_pmos w=10u l=8u $ Ig to OTA 2
-xpg3 ig3 vpg vdd vdd sg13_hv_pmos w=10u l=8u $ Ig to OTA 3
-xpg4 ig4 vpg vdd vdd sg13_hv_pmos w=10u l=8u $ Ig to OTA 4
-xpg5 ig5 vpg vdd vdd sg13_hv_pmos w=10u l=8u $ Ig to OTA 5
-xpgb vbg vpg vdd vdd sg13_hv_pmos w=10u l=8u $ Ig into the half-Ig reference
-xngd vbg vbg ngs vss sg13_hv_nmos w=4u l=8u m=2 $ twice the OTA's Ig/2 sink
-xngs ngs vdd vss vss sg13_hv_nmos w=5u l=0.6u m=2 $ its switch replica
+xpga vpg vpg vdd vdd sg13_hv_pmos w=10u l=2.7u $ two copies in parallel, so Ig is half the converter current
+xpgc vpg vpg vdd vdd sg13_hv_pmos w=10u l=2.7u
+xpg1 ig1 vpg vdd vdd sg13_hv_pmos w=10u l=2.7u $ Ig to OTA 1
+xpg2 ig2 vpg vdd vdd sg13_hv_pmos w=10u l=2.7u $ Ig to OTA 2
+xpg3 ig3 vpg vdd vdd sg13_hv_pmos w=10u l=2.7u $ Ig to OTA 3
+xpg4 ig4 vpg vdd vdd sg13_hv_pmos w=10u l=2.7u $ Ig to OTA 4
+xpg5 ig5 vpg vdd vdd sg13_hv_pmos w=10u l=2.7u $ Ig to OTA 5
+xpgb pgb vpg vdd vdd sg13_hv_pmos w=10u l=2.7u $ Ig into the half-Ig reference
+* The Ig sources run close to their compliance at the slow, hot corner, so their current moves with VDD.
+* The copy that sets the Ig/2 sinks passes an Ig switch and one triode replica unit first, which puts
+* its drain at the level of the OTAs' Ig inputs, so the sinks follow Ig when VDD moves.
+xgsr pgb vss grr vdd sg13_hv_pmos w=2u l=0.5u $ as the OTA's Ig switch
+xgr1 grr grr vbg vss sg13_hv_nmos w=1.5u l=7.5u $ one replica unit
+xngd1 vbg vbg ngs vss sg13_hv_nmos w=4u l=8u $ twice the OTA's Ig/2 sink
+xngd2 vbg vbg ngs vss sg13_hv_nmos w=4u l=8u
+xngs1 ngs vdd vss vss sg13_hv_nmos w=5u l=0.6u $ its switch replicas
+xngs2 ngs vdd vss vss sg13_hv_nmos w=5u l=0.6u
 .ends

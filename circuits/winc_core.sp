@@ -23,26 +23,35 @@ xs3g tgm n1 gm_h gm_hn vdd vss winc_tgate
 xs3c tgm n1 cap_h cap_hn vdd vss winc_tgate
 
 * NODE CAPACITORS
-* Each array is its node's total (C1 = C3 = 2.00 pF, C2 = 0.98 pF) less the device, switch and wire
-* capacitance that the nodes bench reads with the arrays in place, and C3 also less the 0.10 pF VOUT load.
-xc1a n1 vss cap_cmim w=17.30u l=17.30u $ four units of 0.451 pF, 1.806 pF for 0.194 pF of parasitics
-xc1b n1 vss cap_cmim w=17.30u l=17.30u
-xc1c n1 vss cap_cmim w=17.30u l=17.30u
-xc1d n1 vss cap_cmim w=17.30u l=17.30u
-xc2a n2 vss cap_cmim w=16.21u l=16.21u $ two units of 0.397 pF, 0.793 pF for 0.187 pF of parasitics
-xc2b n2 vss cap_cmim w=16.21u l=16.21u
-xc3a vout vss cap_cmim w=16.90u l=16.90u $ four units of 0.431 pF, 1.723 pF for 0.177 pF of parasitics and the 0.1 pF load
-xc3b vout vss cap_cmim w=16.90u l=16.90u
-xc3c vout vss cap_cmim w=16.90u l=16.90u
-xc3d vout vss cap_cmim w=16.90u l=16.90u
-
-* WIRE LOAD ESTIMATES, REMOVED ONCE THE CORE IS EXTRACTED
-cw1 n1 vss 20f
-cw2 n2 vss 15f
-cw3 vout vss 15f
-cwo o1 vss 10f
-cwt tgm vss 15f
-cwv1 n1 vdd 1f
-cwv2 n2 vdd 1f
-cwv3 vout vdd 1f
+* Each array is its node's total (C1 = C3 = 2.00 pF, C2 = 0.98 pF) less the device, switch and wiring
+* capacitance that the nodes bench reads on the extracted core, and C3 also less the 0.10 pF VOUT load.
+* Every array is 10 um units with one trim unit, on one pair of plates. The top plate is the node.
+xc1_1 n1 vss cap_cmim w=10u l=10u
+xc1_2 n1 vss cap_cmim w=10u l=10u
+xc1_3 n1 vss cap_cmim w=10u l=10u
+xc1_4 n1 vss cap_cmim w=10u l=10u
+xc1_5 n1 vss cap_cmim w=10u l=10u
+xc1_6 n1 vss cap_cmim w=10u l=10u
+xc1_7 n1 vss cap_cmim w=10u l=10u
+xc1_8 n1 vss cap_cmim w=10u l=10u
+xc1_9 n1 vss cap_cmim w=10u l=10u
+xc1_10 n1 vss cap_cmim w=10u l=10u
+xc1_11 n1 vss cap_cmim w=10u l=10u
+xc1_trim n1 vss cap_cmim w=4.45u l=4.45u
+xc2_1 n2 vss cap_cmim w=10u l=10u
+xc2_2 n2 vss cap_cmim w=10u l=10u
+xc2_3 n2 vss cap_cmim w=10u l=10u
+xc2_4 n2 vss cap_cmim w=10u l=10u
+xc2_trim n2 vss cap_cmim w=8.95u l=8.95u
+xc3_1 vout vss cap_cmim w=10u l=10u
+xc3_2 vout vss cap_cmim w=10u l=10u
+xc3_3 vout vss cap_cmim w=10u l=10u
+xc3_4 vout vss cap_cmim w=10u l=10u
+xc3_5 vout vss cap_cmim w=10u l=10u
+xc3_6 vout vss cap_cmim w=10u l=10u
+xc3_7 vout vss cap_cmim w=10u l=10u
+xc3_8 vout vss cap_cmim w=10u l=10u
+xc3_9 vout vss cap_cmim w=10u l=10u
+xc3_10 vout vss cap_cmim w=10u l=10u
+xc3_trim vout vss cap_cmim w=8.97u l=8.97u
 .ends winc_core

@@ -229,6 +229,17 @@ def _ac_run(setup, folder, vc):
                        ["ac_nominal", "ac_supply", "ac_min", "ac_max", "noise"])
 
 
+def passband(setup, folder, vc):
+    """Edge, ripple and DC gain from one AC run in normal mode at the nominal load."""
+    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=f"dc {setup.vdd / 2:.9g} ac 1")
+    control = ["save v(vout)", f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}", "write ac.raw v(vout)"]
+    table = ngspice.run(ngspice.deck(setup, "winc passband", body, "\n".join(control)), folder, ["ac"]).table("ac")
+    freq = table["frequency"].real
+    gain = gain_db(table["v(vout)"])
+    edge = passband_edge(freq, gain)
+    return edge, ripple(freq, gain, edge), dc_gain(freq, gain)
+
+
 def _tran_run(setup, folder, vc, signal, stop, step, title):
     body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=signal)
     control = ["save v(vout)", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "write tran.raw v(vout)"]

@@ -60,11 +60,23 @@ def _supply(header, name):
     return written if written is not None else float(given)
 
 
+def defines(netlist, name):
+    return re.search(rf"(?im)^\.subckt\s+{name}\b", Path(netlist).read_text()) is not None
+
+
 def signoff_setup(core=None):
-    """The corner that signoff hands a command bench through its environment."""
+    """The corner that signoff hands a command bench through its environment.
+
+    Once winc_core is drawn, signoff's netlist carries its extraction, and the schematic core is left out.
+    """
     header = Path(os.environ["SIGNOFF_HEADER"])
     folder = Path(os.environ["SIGNOFF_DIR"])
-    return Setup(header, Path(os.environ["SIGNOFF_NETLIST"]), Path(core or default_core()).resolve(), folder,
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    if core is None and not os.environ.get("WINC_CORE") and defines(netlist, "winc_core"):
+        core_path = None
+    else:
+        core_path = Path(core or default_core()).resolve()
+    return Setup(header, netlist, core_path, folder,
                  _supply(header, "vdd"), _supply(header, "vddl"), os.environ.get("SIGNOFF_CORNER", ""),
                  os.environ.get("SIGNOFF_SEED", ""))
 
@@ -111,7 +123,7 @@ def deck(setup, title, body, control):
     lines = [f"* {title}",
              f'.include "{setup.header}"',
              f'.include "{setup.netlist}"',
-             f'.include "{setup.core}"',
+             *([f'.include "{setup.core}"'] if setup.core else []),
              body.rstrip(),
              ".control",
              "set num_threads=1",
