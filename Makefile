@@ -50,8 +50,8 @@ $(BENCHES): build/.deps build
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES, OUTSIDE CI
 .PHONY: crossings
-crossings: build/.deps
-	$(PYTHON) benches/crossings.py
+crossings: build/.deps build/layout/winc_core.gds
+	$(PYTHON) benches/crossings.py --check
 
 # PLOTS, FROM THE TUNED BENCH OF THIS CORNER
 plots: tune

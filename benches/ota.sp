@@ -1,4 +1,4 @@
-winc_ota block bench: one OTA on a real bias, loaded with a node capacitance
+winc_ota block bench: the drawn OTA on a real bias, loaded with a node capacitance
 
 .param vc_tt = 1.802
 .param vcm = {vdd/2}
@@ -9,7 +9,7 @@ vddb vddb 0 {vdd}
 vddr vddr 0 {vdd}
 iiref vddr iref 9.3u
 vvc vc 0 {vc_tt}
-ven en 0 {vdd}
+ven en vdd 0
 venn en_n 0 0
 
 * BIAS
@@ -35,7 +35,7 @@ eip inp inpo vd 0 1
 ein inn inno vd 0 0
 
 * DEVICE UNDER TEST
-xdut vdd 0 inp inn out en en_n ig1 vbt vbg vbnc vbp vbpc winc_ota
+xdut vdd 0 inp inn out en en_n ig1 vbt vbg vbnc vbp vbpc winc_ota_drawn
 
 * OUTPUT: HELD AT VCM PLUS VSET AT DC, FREE INTO 2 PF AT 1 MHZ
 * lhold is raised to 1 GH only for the AC runs. At 1 uH it still holds the output when an operating point
@@ -171,6 +171,22 @@ echo "phase_inn_deg = $&phase_inn_deg"
 echo "phase_sym_deg = $&phase_sym_deg"
 echo "phase_deg = $&phase_deg"
 
+* SUPPLY FEEDTHROUGH AT 1 MHZ, AS THE CAPACITANCE FROM VDD THAT WOULD PUT THE SAME CURRENT INTO THE LOAD
+* The bias and the reference current follow VDD with the device, as they do in the filter.
+alter eip gain=0
+alter ein gain=0
+alter @vdd[acmag]=1
+alter @vddb[acmag]=1
+alter @vddr[acmag]=1
+ac lin 1 1meg 1meg
+let supply_ff = real(v(out)) * 2000
+let supply_ns = -imag(v(out)) * 2 * pi * 1e6 * 2e-12 * 1e9
+echo "supply_ff = $&supply_ff"
+echo "supply_ns = $&supply_ns"
+alter @vdd[acmag]=0
+alter @vddb[acmag]=0
+alter @vddr[acmag]=0
+
 * OUTPUT RESISTANCE, OUTPUT MOVED BY +-100 MV
 alter lhold 1u
 alter eip gain=1
@@ -180,44 +196,6 @@ let iout = i(lhold)
 let rout_mohm = 0.2 / abs(iout[0] - iout[1]) / 1e6
 echo "rout_mohm = $&rout_mohm"
 
-* HEADROOM: EACH INPUT AND THE OUTPUT AT VCM +-0.2 V, THEN AT VCM +-0.3 V
-alter eip gain=0
-alter ein gain=0
-foreach a 0.2 0.3
-  set worst = 10
-  foreach sp -1 1
-    foreach sn -1 1
-      foreach so -1 1
-        alter vpo dc=$sp*$a
-        alter vno dc=$sn*$a
-        alter vset dc=$so*$a
-        op
-        let m = vector(12)
-        let m[0] = abs(@n.xdut.xpa.nsg13_hv_nmos[vds]) - @n.xdut.xpa.nsg13_hv_nmos[vdss]
-        let m[1] = abs(@n.xdut.xpb.nsg13_hv_nmos[vds]) - @n.xdut.xpb.nsg13_hv_nmos[vdss]
-        let m[2] = abs(@n.xdut.xta.nsg13_hv_nmos[vds]) - @n.xdut.xta.nsg13_hv_nmos[vdss]
-        let m[3] = abs(@n.xdut.xtb.nsg13_hv_nmos[vds]) - @n.xdut.xtb.nsg13_hv_nmos[vdss]
-        let m[4] = abs(@n.xdut.xga.nsg13_hv_nmos[vds]) - @n.xdut.xga.nsg13_hv_nmos[vdss]
-        let m[5] = abs(@n.xdut.xgb.nsg13_hv_nmos[vds]) - @n.xdut.xgb.nsg13_hv_nmos[vdss]
-        let m[6] = abs(@n.xdut.xrr.nsg13_hv_nmos[vds]) - @n.xdut.xrr.nsg13_hv_nmos[vdss]
-        let m[7] = abs(@n.xdut.xfa.nsg13_hv_pmos[vds]) - @n.xdut.xfa.nsg13_hv_pmos[vdss]
-        let m[8] = abs(@n.xdut.xca.nsg13_hv_pmos[vds]) - @n.xdut.xca.nsg13_hv_pmos[vdss]
-        let m[9] = abs(@n.xdut.xdb.nsg13_hv_pmos[vds]) - @n.xdut.xdb.nsg13_hv_pmos[vdss]
-        let m[10] = abs(@n.xdut.xnc.nsg13_hv_nmos[vds]) - @n.xdut.xnc.nsg13_hv_nmos[vdss]
-        let m[11] = abs(@n.xdut.xns.nsg13_hv_nmos[vds]) - @n.xdut.xns.nsg13_hv_nmos[vdss]
-        let low = vecmin(m)
-        if low < $worst
-          set worst = "$&low"
-        end
-      end
-    end
-  end
-  set margin_$a = "$worst"
-end
-let headroom_mv = $margin_0.2 * 1000
-let saturation_margin_mv = $margin_0.3 * 1000
-echo "headroom_mv = $&headroom_mv"
-echo "saturation_margin_mv = $&saturation_margin_mv"
 .endc
 
 .end

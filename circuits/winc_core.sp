@@ -37,12 +37,12 @@ xc1_8 n1 vss cap_cmim w=10u l=10u
 xc1_9 n1 vss cap_cmim w=10u l=10u
 xc1_10 n1 vss cap_cmim w=10u l=10u
 xc1_11 n1 vss cap_cmim w=10u l=10u
-xc1_trim n1 vss cap_cmim w=4.45u l=4.45u
+xc1_trim n1 vss cap_cmim w=4.06u l=4.06u
 xc2_1 n2 vss cap_cmim w=10u l=10u
 xc2_2 n2 vss cap_cmim w=10u l=10u
 xc2_3 n2 vss cap_cmim w=10u l=10u
 xc2_4 n2 vss cap_cmim w=10u l=10u
-xc2_trim n2 vss cap_cmim w=8.95u l=8.95u
+xc2_trim n2 vss cap_cmim w=8.29u l=8.29u
 xc3_1 vout vss cap_cmim w=10u l=10u
 xc3_2 vout vss cap_cmim w=10u l=10u
 xc3_3 vout vss cap_cmim w=10u l=10u
@@ -53,5 +53,10 @@ xc3_7 vout vss cap_cmim w=10u l=10u
 xc3_8 vout vss cap_cmim w=10u l=10u
 xc3_9 vout vss cap_cmim w=10u l=10u
 xc3_10 vout vss cap_cmim w=10u l=10u
-xc3_trim vout vss cap_cmim w=8.97u l=8.97u
+xc3_trim vout vss cap_cmim w=6.58u l=6.58u
+
+* SUPPLY CANCEL
+* Each OTA's supply feedthrough at 1 MHz has a part in phase with VDD (bench ota, supply_ns), which the
+* fold node capacitor xcf cannot cancel. A small capacitor from VDD onto VOUT cancels it at the edge.
+xcs vout vdd cap_cmim w=5.4u l=5.4u
 .ends winc_core

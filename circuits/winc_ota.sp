@@ -37,13 +37,14 @@ xsgb gb en vss vss sg13_hv_nmos w=5u l=0.6u $ cut switch, as xsga
 * the sink cascode source because the fold node follows VDD and would turn them into supply coupling.
 * They also return what the triode gate, which follows the input common mode, couples into the fold node
 * through xka.
-xcn nc inn cap_cmim w=5.37u l=5.37u $ about 45 fF, trimmed for zero excess phase from inn
-xcp nc inp cap_cmim w=4.99u l=4.99u $ about 39 fF, trimmed for zero excess phase from inp
+xcn nc inn cap_cmim w=6.27u l=6.27u $ about 59 fF, trimmed on the drawn OTA for zero excess phase from inn at tt
+xcp nc inp cap_cmim w=5.4u l=5.4u $ about 44 fF, trimmed on the drawn OTA for zero excess phase from inp at tt
 
 * SUPPLY CANCEL
-* The fold node follows VDD, so a capacitor from it to VSS takes a current from the output that cancels
-* most of what xca's drain junction and Cgd put on it when VDD moves.
-xcf fa vss cap_cmim w=1.5u l=1.5u $ about 3.5 fF, sized on the filter's supply response at 1 MHz
+* The fold node follows VDD, so a capacitor from it to VSS takes a current from the output when VDD moves.
+* It cancels what xca's drain junction and Cgd put on the output, and the current that every fold source
+* draws when the long vbp line lags VDD at 1 MHz.
+xcf fa vss cap_cmim w=3.8u l=3.8u $ about 22 fF, sized with xcs in winc_core on the extracted filter's supply response at 1 MHz
 
 * FOLD
 xfa fa vbp pa vdd sg13_hv_pmos w=30u l=12u ng=2 $ 18.6 uA, 360 um2 for matching

@@ -67,3 +67,48 @@ The plan was reviewed before circuit work against the specification alone, by wo
      - major
      - The shifter is sized for that pair and has its own bench, with both transitions, the VDDL-off default and real switch loads.
      - ``lshift.errors`` at ss with VDD at 3.6 V (project row ``lshift_worst_supply``)
+
+Review of the first landing
+---------------------------
+
+A review of the first landing found the six cases below, each in a run of that landing. They were fixed before the core was drawn, except where the row says otherwise, and the figures in the last column come from the extracted core unless the bench is ota_headroom.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Gm read from inp is 1.3 to 1.9 % below Gm read from inn, so the DC gain sits 0.23 to 0.34 dB under -6.02 dB, 0.16 dB from the limit at ss.
+     - major
+     - None kept. The cause is the conductance of tail A and the Ig/2 sink on side A's source. Three recorded attempts (longer Ig/2 sinks, a cascoded tail, a cascoded tail at four times the W/L) either barely moved the ratio or left the tail with under 30 mV of headroom at ss (doc/failures.rst).
+     - ``ota.gm_ratio_pct`` (project row ``ota_gm_balance``, open); ``tuned.dc_gain_db`` at every corner
+   * - 2
+     - At ss_hot the highest Gm of the grid is 6 % above the target, and Gm falls at the top of the grid.
+     - major
+     - The Ig copies ran out of compliance under the bootstrapped gate. They are now 10 um by 2.7 um, with the same W/L and a third of the Vdsat.
+     - ``tuned.gm_range`` (project row ``tuning_range``, at least 1.10)
+   * - 3
+     - 64 % of the output noise power is in winc_bias, 55 % in the fold reference branch that all five OTAs copy.
+     - minor (stretch row)
+     - A filter on vbp was tried and not kept, because its subthreshold series element stopped the operating point from converging at ss. A larger fold reference is the next step.
+     - ``tuned.noise_uvrms`` (stretch row, open)
+   * - 4
+     - Supply rejection is 31.4 dB at ss_hot with a DC path (37.4 dB at 1 kHz), and the layout will add coupling onto N1 to N3.
+     - major
+     - The copy of Ig that sets the Ig/2 sinks now drains at the level of the OTAs' Ig inputs, so the sinks follow Ig when VDD moves. On the extracted core the fold node capacitor xcf and a 44 fF capacitor from VDD onto VOUT are sized on the supply response at 1 MHz.
+     - ``tuned.psrr_db`` at every corner
+   * - 5
+     - Four devices of winc_bias were written with m=2, which shares one mismatch draw between two devices that the layout draws apart.
+     - minor
+     - Each is two instances.
+     - offset bench (30 samples); lvs of the core
+   * - 6
+     - The ota bench sank the four spare Ig copies at 1.9 V, under the 2.1 to 2.25 V of the bootstrapped gate.
+     - minor
+     - They are sunk at the DC level of the device's own Ig input, and held quiet in AC.
+     - bench ota

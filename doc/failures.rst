@@ -61,3 +61,33 @@ System bench stalling in the pad cell
 -------------------------------------
 
 The system bench stopped with "timestep too small" at ss_hot 0.31 us into the power-up, on the branch of the pad ring's supply, and at ss at 78.25 us on a node of the gm_sel shifter (``signoff sim`` of bench system at both corners). At ss_hot the stall sat at the same instant with a larger node shunt, a lower gmin, trapezoidal integration and a 1 Ohm supply resistor, and went away only when the pad cell was taken out, so it lies in the kit's pad cell with its ring supply near 0.19 V. A DC sweep of that supply over the pad alone is smooth, so the trouble is in its charges. Fix: the bench holds the pad ring's supply at VDD from the start, as when the chip's IO ring is powered before the macro. With that change the ss deck ran through 80 us, past the point where it had stopped.
+
+Gm unbalanced between the OTA inputs
+------------------------------------
+
+The ladder's DC gain sat 0.23 to 0.34 dB below -6.02 dB at every corner. Gm read from inp is 1.29 to 1.97 % below Gm read from inn (bench ota, ``gm_ratio_pct``, all five corners), and the ladder's DC gain is -6.02 dB + 40 log10 of that ratio. The cause is the conductance on side A's source node. Tail A and the Ig/2 sink put a conductance g from sa to ground, and the output is taken from side A only, so Gm from inn is Gt + g and Gm from inp is Gt, where Gt is the degeneration's conductance. With Gt near 7.5 uA/V, g of about 0.1 uA/V gives the 1.4 %. Doubling the tail length alone took the ratio from -1.40 to -0.89 % at tt, which confirmed the cause.
+
+Three attempts were recorded, each with the ota bench at the corner named:
+
+- Ig/2 sinks at 8 um by 16 um instead of 4 um by 8 um: -1.31 % at tt and -1.82 % at ss. The larger drain on sa moved the excess phase by 0.3 degrees, so the change was taken back.
+- A cascode over each tail and Ig/2 sink (40 um by 1 um, gate on a fixed source in the experiment): -0.21 % at ss, but the headroom at VCM +- 0.2 V fell to 28 mV against the 100 mV of the headroom rule, because the tail keeps its 0.22 V of Vdsat.
+- The same cascode with the whole vbt family at four times the W/L in the same area (80 um by 6 um), to lower the tail's Vdsat: -0.17 % at ss, but the headroom was still 26 mV.
+
+A cascoded tail needs about 0.4 V at sa, which the pair leaves only with a lower input common mode than VCM - 0.2 V at ss allows. The row ``ota_gm_balance`` stays open with its best figure, and the DC gain row is still met with 0.16 dB of margin at ss.
+
+Tuning range at the slow, hot corner
+------------------------------------
+
+At ss_hot the highest Gm of the tester's grid was 7.26 uA/V at VC = 2.7 V against a target of 6.83 uA/V, and Gm fell from 2.7 to 2.8 V (``signoff sim`` of bench tuned at ss_hot). The Ig sources were the cause. At the top of the grid the triode gate sits near 2.6 V on a 3.0 V supply, which left the 10 um by 8 um Ig copies at the edge of saturation. Fix: the Ig mirror is 10 um by 2.7 um, the same W/L with a third of the Vdsat. W was kept at 10 um because a 30 um by 8 um copy put enough drain capacitance on the bootstrapped gate to move the excess phase by 0.1 to 0.2 degrees. The tuned bench now prints the highest Gm of its sweep over the target (``gm_range``), 1.11 at ss_hot.
+
+DC supply path at the slow, hot corner
+--------------------------------------
+
+Supply rejection at ss_hot was 31.4 dB with only 37.4 dB at 1 kHz, against 47 to 51 dB at 1 kHz at the other corners. A DC probe of each OTA's output current in the tuned filter showed every OTA's offset current moving by 1.3 nA per 100 mV of VDD at ss_hot, against 0.4 nA at tt. The Ig sources run near their compliance at ss_hot, so their current follows VDD, while the copy that sets the Ig/2 sinks had its drain at the 0.9 V of the vbg diode and did not. Fix: that copy now drains through an Ig switch and one triode replica unit, which puts it at the level of the OTAs' Ig inputs. The change of output per volt of VDD fell from 5.1 to 1.7 mV at ss_hot, and supply rejection on the schematic went to 35.1 dB at ss_hot and 36.4 dB at tt (``signoff sim`` of bench tuned).
+
+Output noise filter on the fold line
+------------------------------------
+
+The tuned bench's .noise at tt puts 55 % of the output noise power in the fold reference branch (xpfd, xnft and xnfd, 9.6 % each copy), which every OTA's fold source copies, and 3 % in the tail reference. A series element into a capacitor towards VDD only helps where its own 4kT/R current, integrated on the capacitor over the band, stays below the reference's noise. That needs R C^2 above about 2e-14 (for example 1 GOhm into 6 pF).
+
+A subthreshold PMOS with its gate held one diode drop under the reference (a 1/25 to 1/100 copy of a diode fed with 20 nA, 0.2 to 0.7 GOhm) was tried into six 1 pF PMOS capacitors, with a power-on bypass across it. The operating point then failed at ss in every size tried (gmin and source stepping both failed, and ngspice fell back to a transient operating point). A resistor of the same value converged, so the subthreshold device at its gate bias is the cause. The filter was not kept. The stretch row ``output_noise`` stays printed and open. A larger reference branch (the fold reference at four times the fold current) would also lower this share and the supply coupling through vbp, at 37 uA more supply current, and is not built yet.

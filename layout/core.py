@@ -14,6 +14,8 @@ import tgate
 OTA_PITCH = 112.0
 OTA_Y = 72.0
 OTA_HEIGHT = 78.4
+RIGHT = 4 * OTA_PITCH + 108.0
+VBP_BUS = OTA_Y + 68.0  # inside the OTAs' NWell
 SLOTS = ["xota1", "xota3", "xota2", "xota4", "xota5"]  # left to right, so each node spans three OTAs
 VDD_SPINE = -3.0
 VSS_SPINE = -7.0
@@ -35,10 +37,14 @@ HIGH_VSS = [151.8, 155.7, 157.5, 159.3, 161.1, 163.2]
 MIM_UNIT = 10.0
 MIM_Y = 169.0
 ARRAYS = {  # net: (full units, trim side, columns, x)
-    "n1": (11, 4.45, 4, 16.0),
-    "n2": (4, 8.95, 3, 236.0),
-    "vout": (10, 8.97, 4, 396.0),
+    "n1": (11, 4.06, 4, 16.0),
+    "n2": (4, 8.29, 3, 236.0),
+    "vout": (10, 6.58, 4, 396.0),
 }
+
+# Supply cancel: one MIM from vdd to vout, sized on the filter's supply response at 1 MHz
+SUPPLY_CANCEL = 5.4
+SUPPLY_CANCEL_X = 452.0
 
 # Switch column
 SHIFTERS = {"xlcut": (-72.0, 44.0), "xlgm": (-72.0, 120.0), "xlcap": (-72.0, 130.0)}
@@ -52,8 +58,8 @@ GATE_NETS = {  # a, b, on, on_n
 }
 SWITCH_BUS = {"o1": -38.0, "n1": -36.8, "tgm": -35.6, "gm_h": -34.4, "gm_hn": -33.2, "cap_h": -32.0, "cap_hn": -30.8}
 
-CUTS = {"Metal1": ("Via1", "Metal2"), "Metal2": ("Via2", "Metal3"), "Metal3": ("Via3", "Metal4")}
-VIA_LAYERS = {"Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0)}
+CUTS = {"Metal1": ("Via1", "Metal2"), "Metal2": ("Via2", "Metal3"), "Metal3": ("Via3", "Metal4"), "Metal4": ("Via4", "Metal5")}
+VIA_LAYERS = {"Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0)}
 CUT_ENDS = {"cut_h": [-40.0], "cut_hn": [-36.0]}  # x where the cut shifter's outputs come up
 
 
@@ -199,7 +205,7 @@ def supplies(core, blocks, right):
 
 
 def bias_lines(core):
-    for line in ("vbt", "vbg", "vbnc", "vbp", "vbpc"):
+    for line in ("vbt", "vbg", "vbnc", "vbpc"):
         y = core.pin[f"{SLOTS[0]}.{line}"][1]
         x = core.riser(f"xbias.{line}", y)
         xs = [x]
@@ -208,6 +214,19 @@ def bias_lines(core):
             core.cut(px, py, "Metal2")
             xs.append(px)
         core.h("Metal3", min(xs), max(xs), y)
+
+    # vbp runs on Metal5 over a vdd strip. Capacitance from vbp to vss makes it lag VDD at 1 MHz, and
+    # every fold source then carries the supply into the ladder.
+    core.h("Metal3", VDD_SPINE, RIGHT, VBP_BUS, 6.0)
+    core.stack(VDD_SPINE, VBP_BUS, "Metal3", "Metal4")
+    xs = []
+    for pin in ["xbias.vbp"] + [f"{name}.vbp" for name in SLOTS]:
+        x, y = core.pin[pin]
+        core.pad_up(x, y)
+        core.v("Metal4", x, y, VBP_BUS)
+        core.cut(x, VBP_BUS, "Metal4")
+        xs.append(x)
+    core.h("Metal5", min(xs), max(xs), VBP_BUS)
 
 
 def low_channel(core):
@@ -262,6 +281,16 @@ def capacitors(core):
         for (dx, dy), y in ((node, HIGH[net]), (vss, HIGH_VSS[-1])):
             core.v("Metal4", x + dx, MIM_Y + dy, y)
             core.cut(x + dx, y, "Metal3")
+
+    # Supply cancel on VOUT: its bottom plate is vdd, taken from the OTA row's vdd rail below
+    x = SUPPLY_CANCEL_X
+    array, node, plate = mim.array(core.layout, "winc_c_cancel", SUPPLY_CANCEL, 1, 1)
+    core.cell.insert(db.DCellInstArray(array.cell_index(), db.DTrans(x, MIM_Y)))
+    core.v("Metal4", x + node[0], MIM_Y + node[1], HIGH["vout"])
+    core.cut(x + node[0], HIGH["vout"], "Metal3")
+    rail = OTA_Y + 77.2
+    core.stack(x + plate[0], rail, "Metal1", "Metal4")
+    core.v("Metal4", x + plate[0], rail, MIM_Y + plate[1])
 
 
 def switches(core):

@@ -34,7 +34,7 @@ def array(layout, name, unit, count, columns, trim=0.0):
     parts.via(cell, *node, bottom="Metal4", top="TopMetal1", columns=2, rows=2)
 
     # VSS: Metal5 tab down to Metal4
-    vss = (width - 2.0, -TAB)
+    vss = (max(width - 2.0, node[0] + 3.0), -TAB)
     parts.rect(cell, "Metal5", vss[0] - 1.0, -TAB - 1.0, vss[0] + 1.0, 0.0)
     parts.via(cell, *vss, bottom="Metal4", top="Metal5", columns=2, rows=2)
     return cell, node, vss

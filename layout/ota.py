@@ -5,9 +5,9 @@ from parts import device, gate_contact, port, rect, substrate_tie, via, well_tie
 # SIZES STILL OPEN
 SINK_W = 4.0      # xga, xgb
 SINK_L = 8.0
-XCN_SIDE = 5.37   # MIM sides
-XCP_SIDE = 4.99
-XCF_SIDE = 1.5
+XCN_SIDE = 6.27   # MIM sides
+XCP_SIDE = 5.4
+XCF_SIDE = 3.8
 
 # GEOMETRY
 END = 0.34        # Activ beyond an outer gate
@@ -15,6 +15,7 @@ SPLIT = 0.38      # Activ between two gates of one device
 GAP = 0.8         # Activ to Activ inside a row
 TIE_GAP = 2.0     # Activ to Activ around a tie column
 WIRE = 0.3        # Metal2 bus and Metal1 strap width
+LINE = 0.2        # sa, sb and nc, at the minimum width
 STACK = 1.25      # MIM edge to the centre of its TopVia1 landing
 
 
@@ -81,11 +82,14 @@ def strap(cell, x, y1, y2, layer="Metal1", width=0.16):
     box(cell, layer, x - width / 2, y1, x + width / 2, y2)
 
 
-def drop(cell, x, y, to):
-    """Metal1 from a column end at y to the Metal2 bus at to, with its via."""
+def drop(cell, x, y, to, top="Metal2"):
+    """Metal1 from a column end at y to the bus at to, with its via."""
     reach = 0.105 if to > y else -0.105
     strap(cell, x, y, to + reach)
-    via(cell, x, to)
+    via(cell, x, to, top=top)
+    if top == "Metal3":
+        # The stack's own Metal2 is under the M2.d minimum area.
+        box(cell, "Metal2", x - 0.15, to - 0.25, x + 0.15, to + 0.25)
 
 
 def stack(cell, x, y, top):
@@ -137,8 +141,9 @@ def draw(layout):
     vbt_y = 11.4
     tail_y = 12.3
     tail_top = tail_y + tail_w
-    drain_bus = {"nc": tail_top + 0.9, "sa": tail_top + 2.1, "sb": tail_top + 3.3}
-    shields = (tail_top + 0.3, tail_top + 1.5, tail_top + 2.7, tail_top + 3.9)
+    nc_low, nc_high = tail_y - 0.35, tail_top + 0.55
+    drain_bus = {"sa": tail_top + 1.9, "sb": tail_top + 3.5}  # sb on Metal3
+    sb_arm = tail_top + 2.4
     inn_y = 36.8
     pair_y, pair_w = 37.5, 5.0
     pair_top = pair_y + pair_w
@@ -166,11 +171,9 @@ def draw(layout):
     for x in (1.0, width - 1.0):
         box(cell, "Metal1", x - 0.5, 0, x + 0.5, vss_y + 0.3)
         substrate_tie(cell, x - 0.3, rail_top + 0.2, "0.6u", size(vss_y - rail_top - 0.6))
-    for y in (vss_y,) + shields[:-1]:
-        bus(cell, y, 0.55, width - 0.55)
-        via(cell, 1.0, y)
-        via(cell, width - 1.0, y)
-    via(cell, 1.0, shields[-1])
+    bus(cell, vss_y, 0.55, width - 0.55)
+    via(cell, 1.0, vss_y)
+    via(cell, width - 1.0, vss_y)
     via(cell, 1.0, inp_shield)
 
     # TAIL ROW
@@ -188,6 +191,11 @@ def draw(layout):
             ties.append(x + seg + gap / 2)
         x += seg + gap
     segments = tails["a"] + tails["b"] + tails["n"]
+    # Drains face the centre line, so each half of the row mirrors the other.
+    for seg in segments:
+        inner = seg.middle < centre
+        seg.drain = seg.column(1) if inner else seg.column(0)
+        seg.source = seg.column(0) if inner else seg.column(1)
 
     # Ig/2 quad, A B B A
     quad = []
@@ -228,13 +236,17 @@ def draw(layout):
     via(cell, centre, vbg_y)
     port(cell, "vbg", centre, vbg_y)
 
-    # drains up, sources down
-    for name, drain, source in (("a", "sa", "ta"), ("b", "sb", "tb"), ("n", "nc", "ns")):
+    # sources down
+    for name, source in (("a", "ta"), ("b", "tb"), ("n", "ns")):
         for seg in tails[name]:
-            drop(cell, seg.column(0), tail_top, drain_bus[drain])
-            drop(cell, seg.column(1), tail_y, source_bus[source])
+            drop(cell, seg.source, tail_y, source_bus[source])
     for island in quad:
         drop(cell, island.middle, island.bottom_row - 0.08, source_bus["g" + island.name])
+
+    # nc runs under the row, and up the right xns drain, to stay clear of sa and sb.
+    for seg in tails["n"]:
+        drop(cell, seg.drain, tail_y, nc_low)
+    bus(cell, nc_low, tails["n"][0].drain, tails["n"][1].drain, width=LINE)
 
     # SWITCH ROW
     # The row parts round the two ties next to the quad, whose straps run down to the rail.
@@ -263,7 +275,7 @@ def draw(layout):
     # source buses
     source_of = {"a": "ta", "b": "tb", "n": "ns"}
     for net, y in source_bus.items():
-        xs = [seg.column(1) for name in "abn" for seg in tails[name] if source_of[name] == net]
+        xs = [seg.source for name in "abn" for seg in tails[name] if source_of[name] == net]
         xs += [island.middle for island in quad if "g" + island.name == net]
         xs += [switch.middle for switch in switches if switch.net == net]
         bus(cell, y, min(xs) - 1.0, max(xs) + 1.0)
@@ -285,19 +297,11 @@ def draw(layout):
             box(cell, "GatPoly", gate[0], inn_y - 0.2, gate[1], pair_y)
         else:
             box(cell, "GatPoly", gate[0], pair_top, gate[1], inp_y + 0.2)
-        drop(cell, seg.column(0), pair_y, drain_bus["s" + seg.name])
         drop(cell, seg.column(1), pair_top, link_bus["d" + seg.name])
     pin_x = inputs[-1].right + GAP / 2
     for y in (inn_y, inp_y):
         gate_line(cell, inputs[0].gate(0)[0], pin_x, y, pin_x)
         via(cell, pin_x, y)
-
-    # The quad's drains rise where they keep furthest from the pair's sources coming down.
-    sources = [seg.column(0) for seg in pair]
-    for island in quad:
-        spots = [island.x + 0.3 + 0.05 * i for i in range(int((island.width - 0.6) / 0.05) + 1)]
-        riser = max(spots, key=lambda spot: min(abs(spot - source) for source in sources))
-        drop(cell, riser, island.top_row + 0.08, drain_bus["s" + island.name])
 
     # pair dummies and their ties
     pair_ties = []
@@ -330,20 +334,58 @@ def draw(layout):
     poly_contact(cell, knot, diode_y)
     box(cell, "Metal1", units["rr"].middle, units["rr"].top_row - 0.08, knot + 0.13, diode_y)
 
-    # sa, sb and rr below, mid above
+    # rr below, mid above
     bottom = order[0].bottom_row
-    drop(cell, units["ra"].middle, bottom - 0.08, drain_bus["sa"])
-    drop(cell, units["rb"].middle, bottom - 0.08, drain_bus["sb"])
     box(cell, "Metal1", units["rr"].middle, bottom - 0.08, units["rs"].middle, bottom + 0.08)
     top = order[0].top_row
     for name in ("ra", "rs", "rb"):
         via(cell, units[name].middle, top)
     bus(cell, top, units["ra"].middle, units["rb"].middle)
 
-    # sa and sb alike, over one span
-    reach = [seg.column(0) for seg in tails["a"] + tails["b"] + pair] + [units["ra"].middle, units["rb"].middle]
-    for net in ("sa", "sb"):
-        bus(cell, drain_bus[net], min(reach), max(reach))
+    # SOURCE NODES
+    # sa and sb carry no shields. Wiring on them adds phase lead that the MIM trims cancel only at the
+    # nominal capacitor corner. sb runs on Metal3 in the band the core keeps free, so it meets sa only
+    # where the drops cross.
+    sa_y, sb_y = drain_bus["sa"], drain_bus["sb"]
+    hand_x = inputs[-1].right + 1.0
+    ra_x = units["ra"].right - 0.2
+    drop(cell, ra_x, bottom - 0.08, sa_y)
+    drop(cell, units["rb"].middle, bottom - 0.08, sb_y, "Metal3")
+    for seg in inputs:
+        if seg.name == "a":
+            drop(cell, seg.column(0), pair_y, sa_y)
+        else:
+            drop(cell, seg.column(0), pair_y, sb_y, "Metal3")
+    for seg in tails["a"]:
+        drop(cell, seg.drain, tail_top, sa_y)
+    for seg in tails["b"]:
+        if seg.drain < hand_x:
+            drop(cell, seg.drain, tail_top, sb_y, "Metal3")
+        else:
+            drop(cell, seg.drain, tail_top, sb_arm)
+
+    # quad drains: A over the ties onto the tail drains, B joined and up once
+    row_y = quad[0].top_row
+    for island, seg in ((quad[0], tails["a"][0]), (quad[3], tails["a"][1])):
+        near = island.x + 0.3 if seg.drain < island.x else island.right - 0.3
+        via(cell, near, row_y)
+        via(cell, seg.drain, row_y)
+        bus(cell, row_y, near, seg.drain, width=LINE)
+    riser = quad[2].x + 1.5
+    via(cell, quad[1].middle, row_y)
+    via(cell, riser, row_y)
+    bus(cell, row_y, quad[1].middle, riser, width=LINE)
+    drop(cell, riser, row_y + 0.08, sb_y, "Metal3")
+
+    # lines
+    xs = [ra_x] + [seg.drain for seg in tails["a"]] + [seg.column(0) for seg in inputs if seg.name == "a"]
+    bus(cell, sa_y, min(xs), max(xs), width=LINE)
+    xs = [units["rb"].middle, riser, tails["b"][0].drain] + [seg.column(0) for seg in inputs if seg.name == "b"]
+    # The Metal3 strap hands sb back to Metal2 before the column of the out pad.
+    bus(cell, sb_y, min(xs), hand_x, "Metal3", width=LINE)
+    via(cell, hand_x, sb_y, "Metal2", "Metal3")
+    box(cell, "Metal2", hand_x - LINE / 2, sb_arm, hand_x + LINE / 2, sb_y)
+    bus(cell, sb_arm, hand_x, tails["b"][1].drain, width=LINE)
 
     # CASCODES
     # A B B A. Each device's sources join under it and drop once from its middle, clear of the
@@ -436,9 +478,9 @@ def draw(layout):
     via(cell, *gnc)
     nc_y = sink.y - 1.1
     strap(cell, sink.column(0), nc_y, sink.y)
-    drop(cell, sink.column(2), sink.y, drain_bus["nc"])
-    nc_xs = [seg.column(0) for seg in tails["n"]] + [sink.column(2)]
-    bus(cell, drain_bus["nc"], min(nc_xs), max(nc_xs))
+    drop(cell, sink.column(2), sink.y, nc_high)
+    drop(cell, tails["n"][1].drain, tail_top, nc_high)
+    bus(cell, nc_high, sink.column(2), tails["n"][1].drain, width=LINE)
 
     # PHASE TRIM
     # Both top plates are nc and share one TopMetal1 band. Each bottom plate reaches its input
@@ -463,8 +505,7 @@ def draw(layout):
         bus(cell, y, pin_x, tab)
         port(cell, name, tab, y)
 
-    # shields along the input lines
-    bus(cell, shields[-1], 0.55, inn_tab - 0.8)
+    # shield along inp
     bus(cell, inp_shield, 0.55, inp_tab - 0.8)
 
     # SUPPLY CANCEL

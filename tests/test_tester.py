@@ -163,6 +163,8 @@ def test_gm_schedule():
     assert np.all(np.diff(starts) > 0) and sweep.stop > sweep.minus[-1][1]
     levels = {round(value, 6) for _, value in sweep.signal}
     assert levels == {1.6, 1.65, 1.7}
+    vc = dict(sweep.vc)
+    assert vc[0.0] == sorted(grid)[grid.size // 2] and sweep.vc[-1][1] == grid[-1]
 
 
 def test_logic_edges():

@@ -180,9 +180,12 @@ def gm_schedule(grid, vcm, wait, start=0.5e-6, read=READ_TIME, step=GM_STEP):
     """VC and VIN waveforms of the Gm monitor sweep, with the windows in which I(TGM) is read.
 
     Each VC point is held for wait at VIN = VCM, then VIN steps to VCM + step and VCM - step for
-    read each. A reading is the average over the second half of its step.
+    read each. A reading is the average over the second half of its step. VC rests at the middle of
+    the grid until start, because at the bottom of the grid Gm is near zero at the slow corners and
+    the operating point of the whole filter is then too ill-conditioned for ngspice to find.
     """
-    vc_levels, signal_levels, plus, minus = [(0.0, grid[0])], [(0.0, vcm)], [], []
+    rest = sorted(grid)[len(grid) // 2]
+    vc_levels, signal_levels, plus, minus = [(0.0, rest)], [(0.0, vcm)], [], []
     time = start
     for vc in grid:
         vc_levels.append((time, vc))
