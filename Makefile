@@ -8,7 +8,7 @@ CORNER   ?= tt
 PYTHON   ?= python3
 export TMPDIR ?= /tmp
 
-BENCHES := ota lshift supply system tuned offset
+BENCHES := ota ota_headroom lshift supply system tuned offset nodes
 
 .PHONY: all build deps layout test tune plots signoff lock clean $(BENCHES)
 

@@ -20,7 +20,7 @@ from winc.ngspice import MODELS  # noqa: E402
 CONFIG = "signoff/winc.toml"
 FOLDER = ROOT / "build/crossings"
 TREE = FOLDER / "tree"
-BENCHES = ("ota", "lshift", "supply", "tuned")
+BENCHES = ("ota", "ota_headroom", "lshift", "supply", "tuned")
 WORKERS = 2
 MINUTES = 30
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -62,12 +62,12 @@ VDDL follows the MOS corner as in the locked corners (1.08 V slow, 1.32 V fast).
      - wcs
      - outside signoff
 
-The benches are ota, lshift and supply (decks) and tuned (a command bench). ota and lshift simulate the schematics of winc_ota, winc_bias, winc_lshift and winc_tgate. supply and tuned place winc_core, so they simulate Magic's extraction of the drawn core (build/layout/winc_core.gds).
+The benches are ota, ota_headroom, lshift and supply (decks) and tuned (a command bench). ota places the drawn OTA (winc_ota_drawn) on the schematic bias, so it simulates Magic's extraction of build/layout/winc_ota_drawn.gds. It gives Gm and its change with common mode, the Gm balance of the inputs, the excess phase, the supply feedthrough (``supply_ff``, ``supply_ns``) and the output resistance. ota_headroom gives the headroom and saturation margins of the schematic OTA (winc_ota). lshift simulates the schematics of winc_lshift and winc_tgate. supply and tuned place winc_core, so they simulate the extraction of the drawn core (build/layout/winc_core.gds).
 
 How the runs are made
 ---------------------
 
-``make crossings`` runs ``python3 benches/crossings.py --check``. It starts two runs at a time, each with one ngspice thread and its own folder build/crossings/BENCH.CROSSING/. The circuits and the layout can change while the runs go on, so the script first copies the working tree (tracked and untracked files, and the drawn core's GDS) to build/crossings/tree/ and runs every bench from that copy. The local changes against the commit are kept in build/crossings/tree.diff.
+``make crossings`` runs ``python3 benches/crossings.py --check``. The script can also be limited to some benches with ``--bench``. It starts two runs at a time, each with one ngspice thread and its own folder build/crossings/BENCH.CROSSING/. The circuits and the layout can change while the runs go on, so the script first copies the working tree (tracked and untracked files, and the drawn layouts of winc_core and winc_ota_drawn) to build/crossings/tree/ and runs every bench from that copy. The local changes against the commit are kept in build/crossings/tree.diff.
 
 The first four crossings are locked corners with another supply. Each is run from the copy as::
 
@@ -76,7 +76,7 @@ The first four crossings are locked corners with another supply. Each is run fro
    signoff sim signoff/winc.toml BENCH --corner ss_hot --at vdd=3.6 -j 1 --out build/crossings/BENCH.slow_hot_high/signoff
    signoff sim signoff/winc.toml BENCH --corner ff_cold --at vdd=3.0 -j 1 --out build/crossings/BENCH.fast_cold_low/signoff
 
-No locked corner has the passive corner of the last two crossings, so they run outside signoff. For each bench the script takes what signoff wrote for the same bench at the crossing with the same MOS corner and temperature (slow_cold_high for slow_fast_passives, fast_hot_low for fast_slow_passives): the cells netlist (cells.spice, with the extracted core where the bench places it), the start-up file (.spiceinit, which loads the kit's OSDI models) and, for a deck, the assembled deck (run.sp). Only the header lines are written anew, in signoff's form: the kit's model sections for the MOS corner and the passives, ``.option seed=1`` with the ``[spice]`` options of signoff/winc.toml, ``.temp``, ``.param vdd`` and ``.param vddl``. For slow_fast_passives the header is::
+No locked corner has the passive corner of the last two crossings, so they run outside signoff. For each bench the script takes what signoff wrote for the same bench at the crossing with the same MOS corner and temperature (slow_cold_high for slow_fast_passives, fast_hot_low for fast_slow_passives). These are the cells netlist (cells.spice, with the extracted layouts where the bench places them), the start-up file (.spiceinit, which loads the kit's OSDI models) and, for a deck, the assembled deck (run.sp). Only the header lines are written anew, in signoff's form: the kit's model sections for the MOS corner and the passives, ``.option seed=1`` with the ``[spice]`` options of signoff/winc.toml, ``.temp``, ``.param vdd`` and ``.param vddl``. For slow_fast_passives the header is::
 
    .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
    .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
@@ -90,14 +90,14 @@ No locked corner has the passive corner of the last two crossings, so they run o
    .param vdd=3
    .param vddl=1.08
 
-A deck then runs as ``ngspice -b run.sp`` in its folder. The tuned bench runs ``python3 benches/tuned.py`` from the copy with the environment that signoff gives a command bench (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``, ``SIGNOFF_VDD``, ``SIGNOFF_VDDL`` and the others), so winc/ngspice.py reads the new header and the same cells. A log voids the run on the same error lines that signoff uses, and a deck must also have run at the crossing's temperature.
+A deck then runs as ``ngspice -b run.sp`` in its folder. The tuned bench runs ``python3 benches/tuned.py`` from the copy with the environment that signoff gives a command bench (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``, ``SIGNOFF_VDD``, ``SIGNOFF_VDDL`` and the others), so winc/ngspice.py reads the new header and the same cells. A log voids the run on the same error lines that signoff uses, and a deck must also have run at the crossing's temperature. A deck whose operating point ngspice found only through its transient fallback still counts, and the script notes it on the run's line.
 
-With ``--check`` the script also runs both reference crossings outside signoff in this way. In this run all eight such runs (four benches at two crossings) gave signoff's figures to every printed digit.
+With ``--check`` the script also runs both reference crossings outside signoff in this way. In the ``make crossings`` run below, all eight such runs (ota, lshift, supply and tuned at the two reference crossings) gave signoff's figures to every printed digit. The ota_headroom run was made without ``--check``.
 
 Results
 -------
 
-The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. A figure in bold misses its row. The Gm at the fixed typical VC and the supply current are held at tt only, so they are given for information. "failed" means that the bench did not simulate (see below).
+The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The figures are given as the script prints them, and a figure in bold misses its row. The Gm at the fixed typical VC and the supply current are held at tt only, so they are given for information. "failed" means that the bench did not simulate (see below).
 
 .. list-table::
    :header-rows: 1
@@ -113,60 +113,60 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. A fig
      - fast MOS, slow passives
    * - OTA Gm change per 100 mV of common mode (``ota.gm_cm_pct``)
      - at most 1.5 %
-     - 0.273
-     - 0.049
-     - 0.126
-     - 0.277
-     - 0.436
-     - 0.059
+     - 0.27446
+     - 0.050194
+     - 0.12788
+     - 0.27819
+     - 0.43585
+     - 0.060134
    * - OTA excess phase at 1 MHz (``ota.phase_deg``)
-     - +- 0.3 deg
-     - -0.250
-     - 0.267
-     - **0.302**
-     - -0.267
-     - **-0.332**
-     - **0.380**
+     - -0.3 to 0.3 deg
+     - **0.31958**
+     - **0.36701**
+     - **0.43488**
+     - **-0.31833**
+     - **-0.41735**
+     - **0.5455**
    * - OTA output resistance (``ota.rout_mohm``)
      - at least 100 MOhm
-     - 828
-     - 432
-     - 734
-     - 662
-     - 733
-     - 485
-   * - OTA headroom at VCM +- 0.2 V (``ota.headroom_mv``)
-     - at least 100 mV
-     - 197
-     - 144
-     - 239
-     - 137
-     - 176
-     - 146
-   * - OTA saturation at VCM +- 0.3 V (``ota.saturation_margin_mv``)
-     - at least 0 mV
-     - 78.0
-     - 135.5
-     - 230.4
-     - 10.8
-     - 57.9
-     - 138.0
+     - 817.03
+     - 427.23
+     - 726.39
+     - 653.06
+     - 722.3
+     - 480.87
    * - OTA Gm balance of the inputs (``ota.gm_ratio_pct``)
-     - +- 0.5 %
-     - **-1.39**
-     - **-1.47**
-     - **-1.21**
-     - **-1.75**
-     - **-1.96**
-     - **-1.12**
+     - -0.5 to 0.5 %
+     - **-1.4013**
+     - **-1.4867**
+     - **-1.2256**
+     - **-1.7569**
+     - **-1.9691**
+     - **-1.126**
    * - OTA Gm at the typical VC (``ota.gm_uav``), information
      - 5.9 to 6.5 uA/V at tt
-     - 6.58
-     - 5.60
-     - 4.60
-     - 8.23
-     - 6.61
-     - 5.61
+     - 6.5873
+     - 5.5964
+     - 4.5954
+     - 8.236
+     - 6.6119
+     - 5.6095
+   * - OTA headroom at VCM +- 0.2 V (``ota_headroom.headroom_mv``)
+     - at least 100 mV
+     - 197.08
+     - 144.09
+     - 239.37
+     - 137.22
+     - 176.09
+     - 146.27
+   * - OTA saturation at VCM +- 0.3 V (``ota_headroom.saturation_margin_mv``)
+     - at least 0 mV
+     - 78.032
+     - 135.54
+     - 230.38
+     - 10.769
+     - 57.881
+     - 137.96
    * - Level shifter checks failed (``lshift.errors``)
      - 0
      - 0
@@ -177,108 +177,108 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. A fig
      - 0
    * - Supply current (``supply.idd_ma``), information
      - at most 0.45 mA at tt
-     - 0.210
-     - 0.210
-     - 0.207
-     - 0.215
-     - 0.209
-     - 0.210
+     - 0.20988
+     - 0.21008
+     - 0.20679
+     - 0.21477
+     - 0.20946
+     - 0.21041
    * - Tuning range (``tuned.gm_range``)
      - at least 1.10
-     - 2.00
-     - 1.57
-     - 1.30
+     - 1.982
+     - 1.5568
+     - 1.2908
      - failed
-     - failed
-     - 1.50
+     - 2.0635
+     - 1.4847
    * - Passband edge after tuning (``tuned.edge_mhz``)
      - 0.95 to 1.05 MHz
-     - 0.986
-     - 0.957
-     - 0.989
+     - 1.0181
+     - 0.99208
+     - 1.0205
      - failed
-     - failed
-     - 0.986
-   * - Passband edge, VOUT load 0.05 pF
+     - 0.9955
+     - 1.0177
+   * - Passband edge, VOUT load 0.05 pF (``tuned.edge_min_load_mhz``)
      - 0.95 to 1.05 MHz
-     - 0.991
-     - 0.962
-     - 0.993
+     - 1.0234
+     - 0.99789
+     - 1.0256
      - failed
-     - failed
-     - 0.991
-   * - Passband edge, VOUT load 0.15 pF
+     - 1.0014
+     - 1.023
+   * - Passband edge, VOUT load 0.15 pF (``tuned.edge_max_load_mhz``)
      - 0.95 to 1.05 MHz
-     - 0.981
-     - 0.951
-     - 0.984
+     - 1.0131
+     - 0.98625
+     - 1.0153
      - failed
-     - failed
-     - 0.981
+     - 0.98972
+     - 1.0127
    * - Ripple (``tuned.ripple_db``)
      - at most 1.3 dB
-     - 1.03
-     - 1.05
-     - 1.03
+     - 1.0179
+     - 1
+     - 1.0332
      - failed
-     - failed
-     - 1.03
+     - 1
+     - 1.0357
    * - DC gain (``tuned.dc_gain_db``)
      - -6.5 to -5.5 dB
-     - -6.25
-     - -6.30
-     - -6.23
+     - -6.2496
+     - -6.2997
+     - -6.2318
      - failed
-     - failed
-     - -6.22
+     - -6.3806
+     - -6.2152
    * - Supply rejection (``tuned.psrr_db``)
      - at least 30 dB
-     - **25.7**
-     - **23.6**
-     - **25.6**
+     - 38.106
+     - 33.416
+     - 35.764
      - failed
-     - failed
-     - **25.5**
+     - 35.106
+     - 35.937
    * - THD, 200 mV peak, 200 kHz (``tuned.thd_db``)
      - at most -40 dB
-     - -54.7
-     - -54.2
-     - -61.3
+     - -55.108
+     - -54.504
+     - -61.748
      - failed
-     - failed
-     - -60.2
+     - -48.956
+     - -60.574
    * - Settling to 1 % (``tuned.settle_us``)
      - at most 5 us
-     - 2.41
-     - 2.43
-     - 2.40
+     - 2.4083
+     - 2.4333
+     - 2.3974
      - failed
-     - failed
-     - 2.41
+     - 2.4392
+     - 2.4034
    * - Output noise, stretch (``tuned.noise_uvrms``)
      - at most 400 uVrms
-     - **441**
-     - **577**
-     - **488**
+     - **440.48**
+     - **577.76**
+     - **488.37**
      - failed
-     - failed
-     - **494**
+     - **515.33**
+     - **493.8**
 
-Every figure that each bench prints is in the script's output and in build/crossings/results.csv.
+The ota_headroom run at fast_cold_low found its operating point only through ngspice's transient fallback. Its saturation margin (10.769 mV) is the smallest of the six.
+
+Each run of the script writes every figure that the benches print to its output and to build/crossings/results.csv. That file and build/crossings/tree.diff are written anew by each run, so after the two runs below they hold the ota_headroom run only.
 
 Misses
 ------
 
-- OTA excess phase misses +- 0.3 degrees at three crossings: 0.302 degrees at slow_hot_high, -0.332 degrees at slow_fast_passives and 0.380 degrees at fast_slow_passives. In each case the worst drive is ``inn`` alone (``phase_inn_deg``). Against the locked corner with the same transistors, temperature and supply, the passive corner moves each single-input phase by 0.43 to 0.50 degrees and turns its sign. With ``inn`` alone it goes from 0.161 degrees at ss to -0.332 degrees at slow_fast_passives, and from -0.119 degrees at ff to 0.380 degrees at fast_slow_passives. At slow_hot_high the higher supply adds 0.05 degrees to the 0.248 degrees of ss_hot.
-- OTA Gm balance misses +- 0.5 % at every crossing, from -1.12 % to -1.96 %. Run on the same copy with ``signoff sim signoff/winc.toml ota --corner tt,ss,ff_cold,ss_hot,ff``, it misses at every locked corner too (-1.43 % at tt), so this miss is not caused by the crossings.
-- Supply rejection misses 30 dB at each crossing where the tuned bench ran, from 23.6 to 25.7 dB. On the same copy ``signoff sim signoff/winc.toml tuned --corner tt`` gives 24.7 dB, so the extracted core misses this row at tt as well.
-- Output noise, a stretch row, reads 441 to 577 uVrms against 400 uVrms, like the locked corners.
-- The tuned bench did not simulate at fast_cold_low. The tester's C-reference ramp failed its operating point. Gmin and source stepping failed, then ngspice's transient operating point stopped with "timestep too small" (build/crossings/tuned.fast_cold_low/signoff/spec/tuned/ff_cold_vdd_3.0/tune/c_reference/ngspice.log). At the locked ff_cold corner (3.6 V) on the same copy the bench runs.
-- The tuned bench did not simulate at slow_fast_passives. The Gm-monitor sweep found its operating point only through ngspice's transient fallback after source stepping failed, and the project's ngspice runner voids such a run (build/crossings/tuned.slow_fast_passives/tune/gm_monitor/ngspice.log). The locked ss corner fails the same way on the same copy (``signoff sim signoff/winc.toml tuned --corner ss``), so this failure does not come from the passive corner.
+The runs left 17 figures out of their rows and one bench that did not simulate:
 
-Two figures hold with little margin. The passband edge with the 0.15 pF load is 0.951 MHz at fast_hot_low. The OTA saturation margin is 10.8 mV at fast_cold_low, where the ota deck's operating point also came through the transient fallback, as the deck's comment describes for ff_cold.
+- OTA excess phase (``ota.phase_deg``) is outside -0.3 to 0.3 degrees at all six crossings. It reads 0.31958 at slow_cold_high, 0.36701 at fast_hot_low, 0.43488 at slow_hot_high, -0.31833 at fast_cold_low, -0.41735 at slow_fast_passives and 0.5455 at fast_slow_passives. The worst drive is ``inp`` alone at fast_hot_low and ``inn`` alone at the other five crossings.
+- OTA Gm balance (``ota.gm_ratio_pct``) is outside -0.5 to 0.5 % at all six crossings. It reads -1.4013 at slow_cold_high, -1.4867 at fast_hot_low, -1.2256 at slow_hot_high, -1.7569 at fast_cold_low, -1.9691 at slow_fast_passives and -1.126 at fast_slow_passives.
+- Output noise (``tuned.noise_uvrms``), a stretch row, is above 400 uVrms at the five crossings where the tuned bench ran. It reads 440.48 at slow_cold_high, 577.76 at fast_hot_low, 488.37 at slow_hot_high, 515.33 at slow_fast_passives and 493.8 at fast_slow_passives.
+- The tuned bench did not simulate at fast_cold_low. Its command exited with 1 because ngspice failed in the C-reference step of the tuning (tune/c_reference) with "Warning: source stepping failed". The log is build/crossings/tuned.fast_cold_low/signoff/spec/tuned/ff_cold_vdd_3.0/command.log.
 
-The run that made this record
------------------------------
+The runs that made this record
+------------------------------
 
-``make crossings`` on the working tree over commit 72067c9, with local changes to benches/ota.sp (the supply feedthrough figure ``supply_ff``), the Makefile and benches/crossings.py. It made 32 runs in 1131 s of wall time with two runs at a time, and exited with an error because two runs failed to simulate.
+Both runs were made on the working tree over commit a664c7d. ``make crossings`` ran the ota, lshift, supply and tuned benches in 32 runs and 1347 s of wall time, two runs at a time. The script listed no local changes for it. It exited with an error because one run failed to simulate. ``python3 benches/crossings.py --bench ota_headroom`` then made the six ota_headroom runs in 99 s, none of which failed. Its copy of the tree had local changes to the Makefile, README.md, benches/crossings.py, layout/rules.py, signoff/winc_core.toml and tests/test_rules.py.

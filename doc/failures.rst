@@ -91,3 +91,18 @@ Output noise filter on the fold line
 The tuned bench's .noise at tt puts 55 % of the output noise power in the fold reference branch (xpfd, xnft and xnfd, 9.6 % each copy), which every OTA's fold source copies, and 3 % in the tail reference. A series element into a capacitor towards VDD only helps where its own 4kT/R current, integrated on the capacitor over the band, stays below the reference's noise. That needs R C^2 above about 2e-14 (for example 1 GOhm into 6 pF).
 
 A subthreshold PMOS with its gate held one diode drop under the reference (a 1/25 to 1/100 copy of a diode fed with 20 nA, 0.2 to 0.7 GOhm) was tried into six 1 pF PMOS capacitors, with a power-on bypass across it. The operating point then failed at ss in every size tried (gmin and source stepping both failed, and ngspice fell back to a transient operating point). A resistor of the same value converged, so the subthreshold device at its gate bias is the cause. The filter was not kept. The stretch row ``output_noise`` stays printed and open. A larger reference branch (the fold reference at four times the fold current) would also lower this share and the supply coupling through vbp, at 37 uA more supply current, and is not built yet.
+
+Phase lead of the drawn OTA
+---------------------------
+
+The first drawing of the OTA put 27 fF of wiring on each pair source (sa, sb), 22 fF of it to the vss lines that shielded the two buses from each other. With R = 1/Gm = 161 kOhm that is 1.6 degrees of lead at 1 MHz when inn moves, and the first extracted filter tuned to an edge of 0.973 MHz at tt (``signoff sim`` of bench tuned at tt on the extraction). Fix: sa and sb were rerouted without shields (11 and 12 fF, 0.5 fF between them), the trims were set again on the drawn OTA (xcn 6.27 um, xcp 5.4 um), and the OTA's own bench now simulates the drawn OTA. The trim MIMs move by +-10 % with the capacitor corner while the wiring does not, so the excess phase now spreads from -0.26 to +0.38 degrees over the corners, and the row stays open. The filter's edge and ripple hold at every corner.
+
+Supply rejection of the drawn core
+----------------------------------
+
+The first extracted filter gave 24.7 dB of supply rejection at 1 MHz at tt against 36.4 dB on the schematic, with the supply response rising 20 dB a decade from 10 kHz. Scratch AC runs of the extracted core with groups of wiring capacitors removed put most of the loss on vbp's 27 fF of wiring to vss: vbp then lags VDD at 1 MHz, and every fold source copies the lag into the ladder. Moving the vbp bus to Metal5 over a vdd strip lowered the extracted capacitance only by 2 fF. Each OTA also carries 24 to 29 nS of supply feedthrough in phase with VDD at 1 MHz (bench ota, ``supply_ns``), which no capacitor on the fold node can cancel. Fix: the fold node capacitor xcf went from 1.5 um to 3.8 um, which cancels the part in quadrature, and a 44 fF MIM from VDD onto VOUT (xcs) cancels the part in phase at the filter's edge. Supply rejection is now 33.6 to 37.7 dB over the five corners (.ci/run over a664c7d).
+
+Operating point on the extracted core
+-------------------------------------
+
+On the extracted core the first operating point of the Gm monitor deck failed at ss (gmin and source stepping both failed), and in the 30-sample offset run the C-reference or the Gm-monitor deck failed in two samples. At the bottom of the tester's grid (VC = 1.0 V) Gm is near zero at the slow corners and the ladder's nodes are held only weakly. Fix: the Gm sweep holds VC at the middle of its grid until it starts, and the tester's decks use the KLU solver, which found the operating point in every failing case tried. They run no .noise, which KLU would break. The system bench also stopped at ss with "timestep too small" at 85 us, on the cut shifter's output, with VC at the bottom of the grid in the Gm monitor.

@@ -187,17 +187,10 @@ def supplies(core, blocks, right):
     core.h("Metal3", VDD_SPINE, right, LOW_VDD, SUPPLY_TRACK)
     core.stack(VDD_SPINE, LOW_VDD, "Metal3", "Metal4")
 
-    # shifter and gate rails
-    for name, (x, y) in SHIFTERS.items():
-        width = blocks["lshift"].dbbox().right
-        height = blocks["lshift"].dbbox().top
-        core.rect("Metal1", x + width, y, VSS_SPINE + 1.0, y + 1.02)
-        core.stack(VSS_SPINE, y + 0.51, "Metal1", "Metal4")
-        core.rect("Metal1", x + width, y + height - 1.47, VDD_SPINE + 1.0, y + height)
-        core.stack(VDD_SPINE, y + height - 0.6, "Metal1", "Metal4")
-    for name, (x, y) in GATES.items():
-        width = blocks["tgate"].dbbox().right
-        height = blocks["tgate"].dbbox().top
+    # shifter and gate rails, out to the spines
+    placed = [(blocks["lshift"], xy) for xy in SHIFTERS.values()] + [(blocks["tgate"], xy) for xy in GATES.values()]
+    for block, (x, y) in placed:
+        width, height = block.dbbox().right, block.dbbox().top
         core.rect("Metal1", x + width, y, VSS_SPINE + 1.0, y + 1.02)
         core.stack(VSS_SPINE, y + 0.51, "Metal1", "Metal4")
         core.rect("Metal1", x + width, y + height - 1.47, VDD_SPINE + 1.0, y + height)

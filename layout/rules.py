@@ -1,4 +1,6 @@
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -159,11 +161,23 @@ def measure(path):
     return worst, counts
 
 
+def check_netlist(path, netlist):
+    """The layout measured must be the cell whose extraction the sign-off simulates."""
+    _, top = read_top(path)
+    if not Path(netlist).is_file():
+        raise LayoutError(f"{netlist}: no such netlist")
+    defined = re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())
+    if top.name.lower() not in (name.lower() for name in defined):
+        raise LayoutError(f"{path}: top cell {top.name} is not a subcircuit of {netlist}")
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 layout/rules.py LAYOUT.gds", file=sys.stderr)
         return 2
     try:
+        if os.environ.get("SIGNOFF_NETLIST"):
+            check_netlist(argv[1], os.environ["SIGNOFF_NETLIST"])
         worst, counts = measure(argv[1])
     except LayoutError as error:
         print(f"rules: {error}", file=sys.stderr)

@@ -206,3 +206,31 @@ def test_metal_without_nplus_fails(tmp_path):
     assert result.returncode != 0
     assert "nothing to measure" in result.stderr
     assert result.stdout == ""
+
+
+# THE NETLIST OF THE SIGN-OFF
+
+def run_for(path, netlist):
+    environment = {**__import__("os").environ, "SIGNOFF_NETLIST": str(netlist)}
+    return subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True, timeout=120,
+                          env=environment)
+
+
+def test_layout_of_the_netlists_cell_is_measured(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends\n.SUBCKT case vdd vss\n.ends\n")
+    values = figures(run_for(write_layout(tmp_path, nplus_beside_tie(10)), netlist))
+    assert values["lub_worst_um"] == pytest.approx(10, abs=0.05)
+
+
+def test_layout_of_another_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt casewide vdd vss\n.ends\n")
+    result = run_for(write_layout(tmp_path, nplus_beside_tie(10)), netlist)
+    assert result.returncode != 0 and "not a subcircuit" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = run_for(write_layout(tmp_path, nplus_beside_tie(10)), tmp_path / "absent.spice")
+    assert result.returncode != 0 and "no such netlist" in result.stderr

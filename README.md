@@ -15,44 +15,37 @@ VIN ─►[OTA1]─o──┬── N1 ─►[OTA2]──┬── N2 ─►[OTA
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), at the typical corner (tt, 3.3 V, 27 C) unless the row says otherwise, from `signoff sim signoff/winc.toml BENCH --corner tt`. The whole sign-off over five corners is `signoff run signoff/winc.toml`, and its table is in build/signoff/winc/ after a run.
+The core is drawn (doc/layout.rst) and every bench that places it simulates Magic's extraction of the drawn core, with wiring capacitance. The OTA's own bench simulates the drawn OTA alone (cell winc_ota_drawn), except its headroom, which is read on the schematic OTA (bench ota_headroom) because the extracted devices lose their names. The level shifter bench and the bias in the OTA bench are schematic. signoff labels every row of the kind-models configuration "on the schematic" in its table, including those whose netlist is the extraction.
 
-| Figure | Limit | Result | Bench |
-|---|---|---|---|
-| Passband edge after tuning | 0.95 to 1.05 MHz | 1.018 MHz | tuned |
-| Passband edge, VOUT load 0.05 / 0.15 pF | 0.95 to 1.05 MHz | 1.024 / 1.013 MHz | tuned |
-| Ripple | at most 1.3 dB | 1.01 dB | tuned |
-| DC gain | -6.0 +- 0.5 dB | -6.27 dB | tuned |
-| Supply rejection, 1 kHz to 1 MHz | at least 30 dB | 34.3 dB | tuned |
-| THD, 200 mV peak, 200 kHz | at most -40 dB | -57.3 dB | tuned |
-| Settling to 1 % after a 100 mV step | at most 5 us | 2.39 us | tuned |
-| Output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | at most 400 uVrms | 503 uVrms, unmet | tuned |
-| Supply current, normal mode | at most 0.45 mA | 0.211 mA | supply |
-| Whole-circuit checks (power-up and mode sequence) | 0 failed | 0 failed | system |
-| Level shifter at ss, -20 C, VDDL 1.08 V, VDD 3.6 V | 0 failed | 0 failed | lshift |
+The figures below are from one run of .ci/run in a clean clone of the working tree over commit a664c7d, on 8 cores: `signoff run signoff/winc_core.toml` and `signoff run signoff/winc.toml` over the five corners of signoff/winc.limits.toml (tt; ss at -20 C and 3.0 V; ff at 85 C and 3.6 V; ss_hot at 85 C and 3.0 V; ff_cold at -20 C and 3.6 V). That run took 2252 s. In it the operating point of two offset samples and the system bench at ss did not converge, and those rows were not measured; they are given from the final run below.
 
-Over the five corners of signoff/winc.limits.toml (tt, ss, ff, ss_hot, ff_cold), `signoff run signoff/winc.toml` on the schematic gave the spreads below, with a verdict of SIGNOFF OPEN. The whole of .ci/run took 1199 s on 8 cores. The offset is 30 mismatch samples at tt, each tuned by the tester's Gm search.
+| Figure | Limit | tt | Worst over the corners | Corner |
+|---|---|---|---|---|
+| Passband edge after tuning | 0.95 to 1.05 MHz | 1.007 MHz | 0.991 to 1.021 MHz | ff, ss_hot |
+| Passband edge, VOUT load 0.05 / 0.15 pF | 0.95 to 1.05 MHz | 1.012 / 1.001 MHz | 0.986 to 1.026 MHz | ff, ss_hot |
+| Ripple | at most 1.3 dB | 1.00 dB | 1.04 dB | ss_hot |
+| DC gain | -6.0 +- 0.5 dB | -6.27 dB | -6.34 to -6.23 dB | ss, ff |
+| Supply rejection, 1 kHz to 1 MHz | at least 30 dB | 36.2 dB | 33.6 dB | ff |
+| THD, 200 mV peak, 200 kHz | at most -40 dB | -54.8 dB | -51.9 dB | ss, ff_cold |
+| Settling to 1 % after a 100 mV step | at most 5 us | 2.42 us | 2.44 us | ff_cold |
+| Output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | at most 400 uVrms | 504 uVrms | 437 to 582 uVrms, unmet | ss, ff |
+| Supply current, normal mode | at most 0.45 mA | 0.210 mA | held at tt only | |
+| Core DC gain, core alone (winc_core.toml) | -6.0 +- 0.5 dB | -6.27 dB | -6.34 to -6.24 dB | ss, ff |
+| Highest Gm of the sweep over the target | at least 1.10 | 1.79 | 1.12 | ss_hot |
+| Drawn OTA's excess phase at 1 MHz | +- 0.3 degrees | 0.06 | -0.26 to +0.38, unmet | ff_cold, ss_hot |
+| Drawn OTA's Gm balance between inputs | +- 0.5 % | -1.44 % | -1.97 %, unmet | ss |
+| Drawn OTA's output resistance | at least 100 MOhm | 721 MOhm | 481 MOhm | ff |
+| Schematic OTA's headroom / saturation margin | 100 mV / 0 mV | 249 / 138 mV | 146 / 28 mV | ff, ff_cold |
+| Level shifter checks | 0 failed | 0 | 0 at every corner, and ss at VDD 3.6 V | |
+| Whole-circuit checks, typical corner | 0 failed | 0 | | |
+| LU.b, worst N+ to substrate tie (own script) | at most 20 um | 13.7 um | drawn layout | |
+| Wide-metal spacing violations (own script) | 0 | 0 | drawn layout | |
 
-| Figure | Limit | Worst over the corners | Corner |
-|---|---|---|---|
-| Passband edge after tuning | 0.95 to 1.05 MHz | 1.006 to 1.028 MHz | ff, ss_hot |
-| Passband edge, VOUT load 0.05 / 0.15 pF | 0.95 to 1.05 MHz | 1.012 to 1.034 / 1.000 to 1.023 MHz | ff, ss_hot |
-| Ripple | at most 1.3 dB | 1.06 dB | ss |
-| DC gain | -6.0 +- 0.5 dB | -6.23 to -6.34 dB | ff, ss |
-| Supply rejection | at least 30 dB | 31.4 dB | ss_hot |
-| THD | at most -40 dB | -53.9 dB | ss |
-| Settling to 1 % | at most 5 us | 2.41 us | ff_cold |
-| Output offset, mean +- 3 sigma | +- 75 mV | -45.6 to +27.6 mV | tt |
-| Output noise (stretch) | at most 400 uVrms | 433 to 583 uVrms, unmet | ss, ff |
-| OTA excess phase at 1 MHz, at its tuned VC | +- 0.3 degrees | 0.24 degrees | ss_hot |
-| OTA headroom at VCM +- 0.2 V / saturation at VCM +- 0.3 V | 100 mV / 0 mV | 146 mV / 28 mV | ff, ff_cold |
-| OTA output resistance | at least 100 MOhm | 485 MOhm | ff |
-| Level shifter checks | 0 failed | 0 failed | every corner, and ss at VDD 3.6 V |
-| Whole-circuit checks, power-up and mode sequence | 0 failed | 0 failed | every corner |
-
-The tester tuned the typical part to VC = 1.820 V from C1 = 2.009 pF, read as C(10) - C(11) against a pad and channel of 20.28 pF. Rows not met, and parts not built yet, stand in signoff/pending with their reasons.
+The drawn core passes the kit's DRC deck with no error and matches its schematic in lvs (316 devices and 12 ports). The planted layout fault (a via dropped on OTA3's vbnc line) is caught by lvs, and the planted circuit fault in the level shifter by its bench. The typical part tuned to VC = 1.817 V from C1 = 2.006 pF, read as C(10) - C(11) against a pad and channel of 20.29 pF. The crossings of the specification's ranges, run outside CI, are in doc/crossings.rst. Rows not met, and parts not built yet, stand in signoff/pending with their reasons.
 
 ![Tuned response at tt](doc/response_tt.png)
+
+![The drawn core](doc/layout.png)
 
 ## Pins and modes
 
@@ -81,7 +74,7 @@ The procedure is winc/tester.py.
 
 1. C reference (11): TGM is precharged to VCM, then 1 uA is forced and the slope of V(TGM) over 200 mV gives the pad and channel capacitance.
 2. C monitor (10): the same ramp gives the pad plus node 1. The difference is C1.
-3. Gm monitor (01): TGM is held at VCM. At each VC from 1.0 V to VDD - 0.2 V in 0.1 V steps, the tester waits 10 C1/Gm, steps VIN to VCM - 50 mV and VCM + 50 mV and reads I(TGM).
+3. Gm monitor (01): TGM is held at VCM and VC starts from the middle of the grid. At each VC from 1.0 V to VDD - 0.2 V in 0.1 V steps, the tester waits 10 C1/Gm, steps VIN to VCM - 50 mV and VCM + 50 mV and reads I(TGM).
 4. The target is Gm = 2 pi x 1 MHz x C1 / 2.024. Readings under 10 % of it are dropped, and VC is interpolated between the two grid points that bracket it. A missing bracket, a falling Gm or a reversed current sign stops the procedure with an error.
 5. Normal mode (00) at that VC.
 
@@ -96,9 +89,9 @@ make tune    # tunes the filter at typical with the tester procedure and prints 
 make test    # pytest cases of the tester procedure and the measurements
 ```
 
-`make ota`, `make lshift`, `make supply`, `make system`, `make tuned` and `make offset` run one bench at `CORNER=tt` (or any corner of signoff/winc.limits.toml), `make plots` redraws the response plot from the tuned bench, and `make signoff` runs the whole sign-off.
+`make layout` draws the core into build/layout/winc_core.gds (the build target does it too). `make ota`, `make ota_headroom`, `make lshift`, `make supply`, `make system`, `make tuned`, `make nodes` and `make offset` run one bench at `CORNER=tt` (or any corner of signoff/winc.limits.toml), `make plots` redraws the response plot from the tuned bench, `make crossings` runs the shortest benches at the crossings of the specification's ranges (doc/crossings.rst), and `make signoff` runs the whole sign-off of both configurations.
 
-Required tools: `signoff`, ngspice 45, Yosys (with read_slang), Icarus Verilog, python3 3.11 and the IHP SG13G2 kit under `PDK_ROOT`. numpy, scipy, pytest and matplotlib come from PyPI through the Makefile.
+Required tools: `signoff`, ngspice 45, KLayout 0.30 (its Python module as well), Magic and Netgen (which signoff runs for lvs and extraction), Yosys (with read_slang), Icarus Verilog, python3 3.11 and the IHP SG13G2 kit under `PDK_ROOT`. numpy, scipy, pytest and matplotlib come from PyPI through the Makefile.
 
 Sign-off is `signoff run signoff/winc.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
@@ -106,11 +99,12 @@ Sign-off is `signoff run signoff/winc.toml`. Only a last line of `SIGNOFF PASS` 
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One subcircuit a file, hand-written SPICE, and the estimated wire loads while schematic |
+| circuits/ | One subcircuit a file, hand-written SPICE |
+| layout/ | klayout.db script of the core (winc_core.py, core.py), one module a block, and the own rule measurements (rules.py) |
 | rtl/ | winc_ctrl.sv, the mode logic |
 | flow/ | Yosys synthesis of winc_ctrl and its SPICE netlister |
 | benches/ | ngspice decks and the command benches' drivers |
 | winc/ | Python: ngspice runner, tester procedure, measurements |
 | signoff/ | winc.toml, the locked limits, pending |
 | tests/ | pytest, with cases/ and faults/ |
-| doc/ | design review, failure notes |
+| doc/ | design review, failure notes, layout, crossings, plots |
