@@ -1,6 +1,10 @@
 winc whole circuit with its synthesised mode logic: power-up and mode sequence
 .include ../circuits/winc.sp
 
+* On the extracted core the sparse solver stops with "timestep too small" at ss at 85 us, in the Gm monitor
+* with VC at the bottom of the grid. KLU runs through; this deck runs no .noise.
+.options klu
+
 .param vcm={vdd/2}
 .param vc_nom=1.820
 .param vc_low=1.0

@@ -95,7 +95,7 @@ def own_setup(folder, core=None, process="tt", vdd=3.3, vddl=1.2, temp=27, passi
              f".lib {MODELS}/cornerHBT.lib hbt_{passives}{suffix}",
              f".lib {MODELS}/cornerDIO.lib dio_{diode}",
              f".include {MODELS}/sg13g2_bondpad.lib",
-             f".option seed={seed or 1} method=gear reltol=1e-4 abstol=1e-10 cshunt=1e-17 gmin=1e-11",
+             f".option seed={seed or 1} method=gear reltol=1e-4 abstol=1e-10 cshunt=1e-17",
              f".temp {temp}", f".param vdd={vdd}", f".param vddl={vddl}"]
     header = folder / "header.spice"
     header.write_text("\n".join(lines) + "\n")
