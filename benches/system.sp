@@ -2,7 +2,8 @@ winc whole circuit with its synthesised mode logic: power-up and mode sequence
 .include ../circuits/winc.sp
 
 * On the extracted core the sparse solver stops with "timestep too small" at ss at 85 us, in the Gm monitor
-* with VC at the bottom of the grid. KLU runs through; this deck runs no .noise.
+* with VC at the bottom of the grid, and KLU with the 0.01 fF node shunt stops at ff_cold at 65 us, on a
+* logic output. KLU with the 0.1 fF shunt of winc.toml runs through both. This deck runs no .noise.
 .options klu
 
 .param vcm={vdd/2}

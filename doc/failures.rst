@@ -105,4 +105,4 @@ The first extracted filter gave 24.7 dB of supply rejection at 1 MHz at tt again
 Operating point on the extracted core
 -------------------------------------
 
-On the extracted core the first operating point of the Gm monitor deck failed at ss (gmin and source stepping both failed), and in the 30-sample offset run the C-reference or the Gm-monitor deck failed in two samples. At the bottom of the tester's grid (VC = 1.0 V) Gm is near zero at the slow corners and the ladder's nodes are held only weakly. Fix: the Gm sweep holds VC at the middle of its grid until it starts, and the tester's decks use the KLU solver, which found the operating point in every failing case tried. They run no .noise, which KLU would break. The system bench also stopped at ss with "timestep too small" at 85 us, on the cut shifter's output, with VC at the bottom of the grid in the Gm monitor. The same deck with KLU ran through that point in a scratch run cut at 87 us, so the system bench uses KLU as well.
+On the extracted core the first operating point of the Gm monitor deck failed at ss (gmin and source stepping both failed), and in the 30-sample offset run the C-reference or the Gm-monitor deck failed in two samples. At the bottom of the tester's grid (VC = 1.0 V) Gm is near zero at the slow corners and the ladder's nodes are held only weakly. Fix: the Gm sweep holds VC at the middle of its grid until it starts, and the tester's decks use the KLU solver, which found the operating point in every failing case tried. They run no .noise, which KLU would break. The system bench also stopped at ss with "timestep too small" at 85 us, on the cut shifter's output, with VC at the bottom of the grid in the Gm monitor. With KLU it ran through at ss but stopped at ff_cold at 65 us on a logic output (.ci/run over b5f2211). Scratch runs of the whole deck with KLU and a node shunt of 0.1 fF instead of 0.01 fF ran through at both corners with no failed check, so the system bench uses KLU and the configuration's shunt is 0.1 fF on every node.

@@ -17,7 +17,7 @@ VIN ─►[OTA1]─o──┬── N1 ─►[OTA2]──┬── N2 ─►[OTA
 
 The core is drawn (doc/layout.rst) and every bench that places it simulates Magic's extraction of the drawn core, with wiring capacitance. The OTA's own bench simulates the drawn OTA alone (cell winc_ota_drawn), except its headroom, which is read on the schematic OTA (bench ota_headroom) because the extracted devices lose their names. The level shifter bench and the bias in the OTA bench are schematic. signoff labels every row of the kind-models configuration "on the schematic" in its table, including those whose netlist is the extraction.
 
-The figures below are from one run of .ci/run in a clean clone of the working tree over commit a664c7d, on 8 cores: `signoff run signoff/winc_core.toml` and `signoff run signoff/winc.toml` over the five corners of signoff/winc.limits.toml (tt; ss at -20 C and 3.0 V; ff at 85 C and 3.6 V; ss_hot at 85 C and 3.0 V; ff_cold at -20 C and 3.6 V). That run took 2252 s. In it the operating point of two offset samples and the system bench at ss did not converge, and those rows were not measured; they are given from the final run below.
+The figures below are from one run of .ci/run in a clean clone of commit b5f2211, on 8 cores: `signoff run signoff/winc_core.toml` (SIGNOFF PASS) and `signoff run signoff/winc.toml` over the five corners of signoff/winc.limits.toml (tt; ss at -20 C and 3.0 V; ff at 85 C and 3.6 V; ss_hot at 85 C and 3.0 V; ff_cold at -20 C and 3.6 V). The whole of .ci/run took 1690 s. SYSTEM_SENTENCE
 
 | Figure | Limit | tt | Worst over the corners | Corner |
 |---|---|---|---|---|
@@ -30,6 +30,8 @@ The figures below are from one run of .ci/run in a clean clone of the working tr
 | Settling to 1 % after a 100 mV step | at most 5 us | 2.42 us | 2.44 us | ff_cold |
 | Output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | at most 400 uVrms | 504 uVrms | 437 to 582 uVrms, unmet | ss, ff |
 | Supply current, normal mode | at most 0.45 mA | 0.210 mA | held at tt only | |
+| Output offset, mean +- 3 sigma, 30 tuned samples | +- 75 mV | -23.9 to +41.5 mV | | tt |
+| Edge / ripple / DC gain of each tuned sample | as above | 0.988 to 1.027 MHz / at most 1.012 dB / -6.34 to -6.19 dB | | tt |
 | Core DC gain, core alone (winc_core.toml) | -6.0 +- 0.5 dB | -6.27 dB | -6.34 to -6.24 dB | ss, ff |
 | Highest Gm of the sweep over the target | at least 1.10 | 1.79 | 1.12 | ss_hot |
 | Drawn OTA's excess phase at 1 MHz | +- 0.3 degrees | 0.06 | -0.26 to +0.38, unmet | ff_cold, ss_hot |
