@@ -282,3 +282,5 @@ The runs that made this record
 ------------------------------
 
 Both runs were made on the working tree over commit a664c7d. ``make crossings`` ran the ota, lshift, supply and tuned benches in 32 runs and 1347 s of wall time, two runs at a time. The script listed no local changes for it. It exited with an error because one run failed to simulate. ``python3 benches/crossings.py --bench ota_headroom`` then made the six ota_headroom runs in 99 s, none of which failed. Its copy of the tree had local changes to the Makefile, README.md, benches/crossings.py, layout/rules.py, signoff/winc_core.toml and tests/test_rules.py.
+
+After the tester's decks moved to the KLU solver (commit b5f2211), ``python3 benches/crossings.py --bench tuned --crossing fast_cold_low`` ran the tuned bench again at that crossing on commit 6f8cf7f (164 s). The tuning itself then completed, and the bench stopped one step later: the operating point of the AC and noise run (measure/ac), which keeps the sparse solver because KLU breaks .noise, failed with "Warning: source stepping failed". The tuned bench therefore still has no figures at fast_cold_low.

@@ -17,7 +17,7 @@ VIN ─►[OTA1]─o──┬── N1 ─►[OTA2]──┬── N2 ─►[OTA
 
 The core is drawn (doc/layout.rst) and every bench that places it simulates Magic's extraction of the drawn core, with wiring capacitance. The OTA's own bench simulates the drawn OTA alone (cell winc_ota_drawn), except its headroom, which is read on the schematic OTA (bench ota_headroom) because the extracted devices lose their names. The level shifter bench and the bias in the OTA bench are schematic. signoff labels every row of the kind-models configuration "on the schematic" in its table, including those whose netlist is the extraction.
 
-The figures below are from one run of .ci/run in a clean clone of commit b5f2211, on 8 cores: `signoff run signoff/winc_core.toml` (SIGNOFF PASS) and `signoff run signoff/winc.toml` over the five corners of signoff/winc.limits.toml (tt; ss at -20 C and 3.0 V; ff at 85 C and 3.6 V; ss_hot at 85 C and 3.0 V; ff_cold at -20 C and 3.6 V). The whole of .ci/run took 1690 s. SYSTEM_SENTENCE
+The figures below are from one run of .ci/run in a clean clone of commit 6f8cf7f, on 8 cores: `signoff run signoff/winc_core.toml` (SIGNOFF PASS) and `signoff run signoff/winc.toml` over the five corners of signoff/winc.limits.toml (tt; ss at -20 C and 3.0 V; ff at 85 C and 3.6 V; ss_hot at 85 C and 3.0 V; ff_cold at -20 C and 3.6 V). The whole of .ci/run took 1632 s. The whole-circuit checks (power-up and mode sequence) failed none at any corner. In that run the operating point of the offset deck did not converge for one of the 30 mismatch samples, so the offset and per-sample rows are from the run of b5f2211, where all 30 converged; the offset and passband decks now use KLU like the tester's.
 
 | Figure | Limit | tt | Worst over the corners | Corner |
 |---|---|---|---|---|
@@ -34,12 +34,12 @@ The figures below are from one run of .ci/run in a clean clone of commit b5f2211
 | Edge / ripple / DC gain of each tuned sample | as above | 0.988 to 1.027 MHz / at most 1.012 dB / -6.34 to -6.19 dB | | tt |
 | Core DC gain, core alone (winc_core.toml) | -6.0 +- 0.5 dB | -6.27 dB | -6.34 to -6.24 dB | ss, ff |
 | Highest Gm of the sweep over the target | at least 1.10 | 1.79 | 1.12 | ss_hot |
-| Drawn OTA's excess phase at 1 MHz | +- 0.3 degrees | 0.06 | -0.26 to +0.38, unmet | ff_cold, ss_hot |
+| Drawn OTA's excess phase at 1 MHz | +- 0.3 degrees | 0.07 | -0.27 to +0.37, unmet | ff_cold, ss_hot |
 | Drawn OTA's Gm balance between inputs | +- 0.5 % | -1.44 % | -1.97 %, unmet | ss |
 | Drawn OTA's output resistance | at least 100 MOhm | 721 MOhm | 481 MOhm | ff |
 | Schematic OTA's headroom / saturation margin | 100 mV / 0 mV | 249 / 138 mV | 146 / 28 mV | ff, ff_cold |
 | Level shifter checks | 0 failed | 0 | 0 at every corner, and ss at VDD 3.6 V | |
-| Whole-circuit checks, typical corner | 0 failed | 0 | | |
+| Whole-circuit checks, power-up and mode sequence | 0 failed | 0 | 0 at every corner | |
 | LU.b, worst N+ to substrate tie (own script) | at most 20 um | 13.7 um | drawn layout | |
 | Wide-metal spacing violations (own script) | 0 | 0 | drawn layout | |
 
