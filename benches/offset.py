@@ -17,7 +17,7 @@ def arguments():
 
 def output_offset(setup, folder, vc):
     """VOUT - VCM in normal mode with VIN at VCM."""
-    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc) + tester.KLU
+    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc) + fixture.KLU
     control = "\n".join(["op", "write op.raw v(vout) v(vcm)"])
     result = ngspice.run(ngspice.deck(setup, "winc output offset", body, control), folder, ["op"])
     table = result.table("op")

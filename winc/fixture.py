@@ -11,6 +11,9 @@ SOURCE_RESISTANCE = 1e3
 CHANNEL_CAPACITANCE = 20e-12
 IREF = 9.3e-6
 LOAD = 0.10e-12
+# On the extracted core the sparse solver's gmin and source stepping fail to find the first operating
+# point of some mismatch samples, and KLU finds it. Decks that run .noise keep the sparse solver.
+KLU = ".options klu\n"
 
 
 def pwl(points):

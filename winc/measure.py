@@ -231,8 +231,7 @@ def _ac_run(setup, folder, vc):
 
 def passband(setup, folder, vc):
     """Edge, ripple and DC gain from one AC run in normal mode at the nominal load."""
-    # KLU, as in the tester's decks: this run has no .noise
-    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=f"dc {setup.vdd / 2:.9g} ac 1") + ".options klu\n"
+    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=f"dc {setup.vdd / 2:.9g} ac 1") + fixture.KLU
     control = ["save v(vout)", f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}", "write ac.raw v(vout)"]
     table = ngspice.run(ngspice.deck(setup, "winc passband", body, "\n".join(control)), folder, ["ac"]).table("ac")
     freq = table["frequency"].real

@@ -19,9 +19,6 @@ GRID_MARGIN = 0.2  # below VDD
 GRID_STEP = 0.1
 READ_TIME = 1e-6
 VC_EDGE = 10e-9
-# On the extracted core the sparse solver's gmin and source stepping fail to find the first operating
-# point of some mismatch samples, and KLU finds it. These decks run no .noise, which KLU would break.
-KLU = ".options klu\n"
 
 
 class TuningError(RuntimeError):
@@ -230,7 +227,7 @@ def measure_ramp(setup, folder, mode, vc=2.0, release=1e-6, ramp_time=RAMP_TIME)
     """Precharge TGM to VCM, then force RAMP_CURRENT into it. Returns the capacitance seen at the pad."""
     channel = fixture.Channel(connected=[(0.0, True), (release, False)],
                               current=[(0.0, 0.0), (release, 0.0), (release + fixture.LOGIC_EDGE, RAMP_CURRENT)])
-    body = fixture.fixture(setup.vdd, setup.vddl, [(0.0, "normal"), (0.1e-6, mode)], vc, channel=channel) + KLU
+    body = fixture.fixture(setup.vdd, setup.vddl, [(0.0, "normal"), (0.1e-6, mode)], vc, channel=channel) + fixture.KLU
     stop = release + ramp_time
     control = "\n".join(["save v(channel)",
                          f"tran 2n {stop:.6g} 0 10n",
@@ -247,7 +244,7 @@ def measure_gm(setup, folder, grid, wait):
     vcm = setup.vdd / 2
     sweep = gm_schedule(list(grid), vcm, wait)
     body = fixture.fixture(setup.vdd, setup.vddl, [(0.0, "normal"), (0.1e-6, "gm_monitor")], sweep.vc,
-                           signal=fixture.pwl(sweep.signal)) + KLU
+                           signal=fixture.pwl(sweep.signal)) + fixture.KLU
     control = "\n".join(["save vforce#branch",
                          f"tran 5n {sweep.stop:.6g} 0 20n",
                          "write gm.raw vforce#branch"])
