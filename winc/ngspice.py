@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -81,6 +82,11 @@ def signoff_setup(core=None):
                  os.environ.get("SIGNOFF_SEED", ""))
 
 
+def spice_options(config=ROOT / "signoff/winc.toml"):
+    """The simulator options that signoff gives every run of the configuration."""
+    return tomllib.loads(Path(config).read_text())["spice"]["options"]
+
+
 def own_setup(folder, core=None, process="tt", vdd=3.3, vddl=1.2, temp=27, passives="typ", seed=None):
     """A header and cell netlist written like signoff's, for runs outside signoff."""
     folder = Path(folder).resolve()
@@ -95,7 +101,7 @@ def own_setup(folder, core=None, process="tt", vdd=3.3, vddl=1.2, temp=27, passi
              f".lib {MODELS}/cornerHBT.lib hbt_{passives}{suffix}",
              f".lib {MODELS}/cornerDIO.lib dio_{diode}",
              f".include {MODELS}/sg13g2_bondpad.lib",
-             f".option seed={seed or 1} method=gear reltol=1e-4 abstol=1e-10 cshunt=1e-17",
+             f".option seed={seed or 1} {spice_options()}",
              f".temp {temp}", f".param vdd={vdd}", f".param vddl={vddl}"]
     header = folder / "header.spice"
     header.write_text("\n".join(lines) + "\n")
