@@ -37,8 +37,8 @@ xsgb gb en vss vss sg13_hv_nmos w=5u l=0.6u $ cut switch, as xsga
 * the sink cascode source because the fold node follows VDD and would turn them into supply coupling.
 * They also return what the triode gate, which follows the input common mode, couples into the fold node
 * through xka.
-xcn nc inn cap_cmim w=6.27u l=6.27u $ about 59 fF, trimmed on the drawn OTA for zero excess phase from inn at tt
-xcp nc inp cap_cmim w=5.4u l=5.4u $ about 44 fF, trimmed on the drawn OTA for zero excess phase from inp at tt
+xcn nc inn cap_cmim w=6.225u l=6.225u $ about 58 fF, set on the drawn OTA to centre the excess phase from inn over the corners
+xcp nc inp cap_cmim w=5.45u l=5.45u $ about 45 fF, set on the drawn OTA to centre the excess phase from inp over the corners
 
 * SUPPLY CANCEL
 * The fold node follows VDD, so a capacitor from it to VSS takes a current from the output when VDD moves.

@@ -97,6 +97,18 @@ Phase lead of the drawn OTA
 
 The first drawing of the OTA put 27 fF of wiring on each pair source (sa, sb), 22 fF of it to the vss lines that shielded the two buses from each other. With R = 1/Gm = 161 kOhm that is 1.6 degrees of lead at 1 MHz when inn moves, and the first extracted filter tuned to an edge of 0.973 MHz at tt (``signoff sim`` of bench tuned at tt on the extraction). Fix: sa and sb were rerouted without shields (11 and 12 fF, 0.5 fF between them), the trims were set again on the drawn OTA (xcn 6.27 um, xcp 5.4 um), and the OTA's own bench now simulates the drawn OTA. The trim MIMs move by +-10 % with the capacitor corner while the wiring does not, so the excess phase now spreads from -0.26 to +0.38 degrees over the corners, and the row stays open. The filter's edge and ripple hold at every corner.
 
+Excess phase spread over the capacitor corner
+---------------------------------------------
+
+The drawn OTA's excess phase moved from -0.27 degrees (ff_cold) to +0.37 degrees (ss_hot) against the row's +-0.3 degrees (bench ota, all five corners). Scratch copies of the ss, ff, ss_hot and ff_cold runs with the capacitor library at cap_typ read -0.09 to +0.21 degrees, so the spread comes from the trims. Without xcn the phase from inn is -3.4 degrees, and without xcp the phase from inp is +2.7 degrees (scratch runs at tt). Most of it is common mode, because the triode gate ng follows the input common mode. Its charging current is drawn from the midpoint, half of it through side A, and the pair cascodes on ng put their own Cgs and Cgd onto the fold path. The MIM trims therefore cancel about 100 fF of MOS capacitance, and they move by +-10 % with the capacitor corner while that capacitance does not. That is 0.058 degrees per fF at R = 161 kOhm, or +-0.34 degrees.
+
+Two further attempts were recorded, each with the ota bench:
+
+- The cascode gates were moved onto a node fed from ng through 100 MOhm and held by 10 pF to VSS (scratch run at tt). The common-mode part fell from 3.0 to 1.8 degrees, but the pair's Vds would then follow each input at signal frequencies and lose up to 0.4 V of headroom, so it was not kept. An ideal buffer from ng to the cascode gates took 0.65 degrees off the common-mode part, which is the most a follower could give.
+- The trims were set to centre the spread instead of zeroing the typical part: xcn went from 6.27 um to 6.225 um and xcp from 5.4 um to 5.45 um. The phase now reads -0.32 to +0.32 degrees over the five corners (bench ota), and the phase from inp is within -0.21 to +0.28.
+
+A metal trim would read as corner-free in the extracted netlist only because the extraction has no capacitor corner, while the kit's own parasitic capacitor model follows the same +-10 %, so it was not tried. The row ``ota_excess_phase`` stays open with its best figure. The filter's edge and ripple hold at every corner.
+
 Supply rejection of the drawn core
 ----------------------------------
 

@@ -5,8 +5,8 @@ from parts import device, gate_contact, port, rect, substrate_tie, via, well_tie
 # SIZES STILL OPEN
 SINK_W = 4.0      # xga, xgb
 SINK_L = 8.0
-XCN_SIDE = 6.27   # MIM sides
-XCP_SIDE = 5.4
+XCN_SIDE = 6.225  # MIM sides
+XCP_SIDE = 5.45
 XCF_SIDE = 3.8
 
 # GEOMETRY
