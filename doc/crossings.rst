@@ -121,12 +121,12 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
      - 0.060134
    * - OTA excess phase at 1 MHz (``ota.phase_deg``)
      - -0.3 to 0.3 deg
-     - **0.31958**
-     - **0.36701**
-     - **0.43488**
-     - **-0.31833**
-     - **-0.41735**
-     - **0.5455**
+     - -0.26189
+     - **0.33172**
+     - **0.37202**
+     - **-0.37142**
+     - **-0.4702**
+     - **0.48247**
    * - OTA output resistance (``ota.rout_mohm``)
      - at least 100 MOhm
      - 817.03
@@ -266,14 +266,14 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
 
 The ota_headroom run at fast_cold_low found its operating point only through ngspice's transient fallback. Its saturation margin (10.769 mV) is the smallest of the six.
 
-Each run of the script writes every figure that the benches print to its output and to build/crossings/results.csv. That file and build/crossings/tree.diff are written anew by each run, so after the two runs below they hold the ota_headroom run only.
+Each run of the script writes every figure that the benches print to its output and to build/crossings/results.csv. That file and build/crossings/tree.diff are written anew by each run, so after the runs below they hold the last ota run only.
 
 Misses
 ------
 
-The runs left 17 figures out of their rows and one bench that did not simulate:
+The runs left 16 figures out of their rows and one bench that did not simulate:
 
-- OTA excess phase (``ota.phase_deg``) is outside -0.3 to 0.3 degrees at all six crossings. It reads 0.31958 at slow_cold_high, 0.36701 at fast_hot_low, 0.43488 at slow_hot_high, -0.31833 at fast_cold_low, -0.41735 at slow_fast_passives and 0.5455 at fast_slow_passives. The worst drive is ``inp`` alone at fast_hot_low and ``inn`` alone at the other five crossings.
+- OTA excess phase (``ota.phase_deg``) is outside -0.3 to 0.3 degrees at five of the six crossings. With the phase trims set to centre the spread over the corners it reads -0.26189 at slow_cold_high, 0.33172 at fast_hot_low, 0.37202 at slow_hot_high, -0.37142 at fast_cold_low, -0.4702 at slow_fast_passives and 0.48247 at fast_slow_passives. The worst drive is ``inp`` alone at slow_cold_high and fast_hot_low and ``inn`` alone at the other four crossings. The two crossings with passives against the transistors are the worst, because the trim MIMs then move against the MOS capacitance they cancel.
 - OTA Gm balance (``ota.gm_ratio_pct``) is outside -0.5 to 0.5 % at all six crossings. It reads -1.4013 at slow_cold_high, -1.4867 at fast_hot_low, -1.2256 at slow_hot_high, -1.7569 at fast_cold_low, -1.9691 at slow_fast_passives and -1.126 at fast_slow_passives.
 - Output noise (``tuned.noise_uvrms``), a stretch row, is above 400 uVrms at the five crossings where the tuned bench ran. It reads 440.48 at slow_cold_high, 577.76 at fast_hot_low, 488.37 at slow_hot_high, 515.33 at slow_fast_passives and 493.8 at fast_slow_passives.
 - The tuned bench did not simulate at fast_cold_low. Its command exited with 1 because ngspice failed in the C-reference step of the tuning (tune/c_reference) with "Warning: source stepping failed". The log is build/crossings/tuned.fast_cold_low/signoff/spec/tuned/ff_cold_vdd_3.0/command.log.
@@ -281,6 +281,8 @@ The runs left 17 figures out of their rows and one bench that did not simulate:
 The runs that made this record
 ------------------------------
 
-Both runs were made on the working tree over commit a664c7d. ``make crossings`` ran the ota, lshift, supply and tuned benches in 32 runs and 1347 s of wall time, two runs at a time. The script listed no local changes for it. It exited with an error because one run failed to simulate. ``python3 benches/crossings.py --bench ota_headroom`` then made the six ota_headroom runs in 99 s, none of which failed. Its copy of the tree had local changes to the Makefile, README.md, benches/crossings.py, layout/rules.py, signoff/winc_core.toml and tests/test_rules.py.
+The first two runs were made on the working tree over commit a664c7d. ``make crossings`` ran the ota, lshift, supply and tuned benches in 32 runs and 1347 s of wall time, two runs at a time. The script listed no local changes for it. It exited with an error because one run failed to simulate. ``python3 benches/crossings.py --bench ota_headroom`` then made the six ota_headroom runs in 99 s, none of which failed. Its copy of the tree had local changes to the Makefile, README.md, benches/crossings.py, layout/rules.py, signoff/winc_core.toml and tests/test_rules.py.
 
 After the tester's decks moved to the KLU solver (commit b5f2211), ``python3 benches/crossings.py --bench tuned --crossing fast_cold_low`` ran the tuned bench again at that crossing on commit 6f8cf7f (164 s). The tuning itself then completed, and the bench stopped one step later: the operating point of the AC and noise run (measure/ac), which keeps the sparse solver because KLU breaks .noise, failed with "Warning: source stepping failed". The tuned bench therefore still has no figures at fast_cold_low.
+
+After the phase trims were set to centre the spread over the corners (xcn 6.225 um, xcp 5.45 um), ``python3 benches/crossings.py --bench ota --check`` ran the ota bench again at the six crossings and both reference crossings on commit d934df8, in 30 s with no local changes. Both references gave signoff's 17 figures. The excess phase row of the table is from that run. The other OTA figures of the table come from DC runs, which the trims do not enter, and the new run gave each of them again to every printed digit.
