@@ -197,8 +197,23 @@ class Figures:
     settle: float
 
 
-def _ac_run(setup, folder, vc):
-    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=f"dc {setup.vdd / 2:.9g} ac 1")
+def _operating_point(setup, folder, vc):
+    """Node voltages of normal mode at the tuned VC, found with KLU, as .nodeset lines."""
+    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=f"dc {setup.vdd / 2:.9g}") + fixture.KLU
+    table = ngspice.run(ngspice.deck(setup, "winc tuned operating point", body, "op\nwrite op.raw all"), folder,
+                        ["op"]).table("op")
+    # The models' internal nodes carry a '#' and cannot be set.
+    lines = [f".nodeset {name}={value[0]:.9g}" for name, value in table.items()
+             if name.startswith("v(") and "#" not in name]
+    if not lines:
+        raise MeasurementError("the operating point run gave no node voltage")
+    return "\n".join(lines) + "\n"
+
+
+def _ac_run(setup, folder, vc, start):
+    # start: the .nodeset lines of _operating_point. On the extracted core the sparse solver alone misses
+    # this operating point at ff, -20 C, 3.0 V.
+    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=f"dc {setup.vdd / 2:.9g} ac 1") + start
     sweep = f"dec {AC_POINTS} {AC_START:g} {AC_STOP:g}"
     control = [
         "save v(vout)",
@@ -240,8 +255,9 @@ def passband(setup, folder, vc):
     return edge, ripple(freq, gain, edge), dc_gain(freq, gain)
 
 
-def _tran_run(setup, folder, vc, signal, stop, step, title):
-    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=signal)
+def _tran_run(setup, folder, vc, signal, stop, step, title, start):
+    # The signal starts at VCM, so the operating point of the AC run holds at time zero.
+    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=signal) + start + fixture.KLU
     control = ["save v(vout)", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "write tran.raw v(vout)"]
     return ngspice.run(ngspice.deck(setup, title, body, "\n".join(control)), folder, ["tran"])
 
@@ -250,7 +266,8 @@ def characterise(setup, folder, vc):
     """AC at three loads, supply AC, noise, step and tone, all in normal mode at the tuned VC."""
     folder = Path(folder)
     vcm = setup.vdd / 2
-    ac = _ac_run(setup, folder / "ac", vc)
+    start = _operating_point(setup, folder / "op", vc)
+    ac = _ac_run(setup, folder / "ac", vc, start)
     nominal = ac.table("ac_nominal")
     freq = nominal["frequency"].real
     gain = gain_db(nominal["v(vout)"])
@@ -266,13 +283,14 @@ def characterise(setup, folder, vc):
     check_noise_sources(noise)
 
     step_signal = fixture.pwl([(0.0, vcm), (STEP_DELAY, vcm), (STEP_DELAY + fixture.LOGIC_EDGE, vcm + STEP)])
-    step = _tran_run(setup, folder / "step", vc, step_signal, STEP_DELAY + STEP_RECORD, 10e-9, "winc tuned step")
+    step = _tran_run(setup, folder / "step", vc, step_signal, STEP_DELAY + STEP_RECORD, 10e-9, "winc tuned step",
+                     start)
     step_table = step.table("tran")
 
     period = 1 / TONE
     tone_signal = f"sin({vcm:.9g} {TONE_PEAK:g} {TONE:g})"
     tone = _tran_run(setup, folder / "tone", vc, tone_signal, (TONE_SETTLE + TONE_PERIODS) * period, period / 500,
-                     "winc tuned 200 kHz tone")
+                     "winc tuned 200 kHz tone", start)
     tone_table = tone.table("tran")
 
     return Figures(
