@@ -97,7 +97,7 @@ With ``--check`` the script also runs both reference crossings outside signoff i
 Results
 -------
 
-The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The figures are given as the script prints them, and a figure in bold misses its row. The Gm at the fixed typical VC and the supply current are held at tt only, so they are given for information. "failed" means that the bench did not simulate (see below).
+The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The figures are given as the script prints them, and a figure in bold misses its row. The Gm at the fixed typical VC and the supply current are held at tt only, so they are given for information. "failed" would mean that the bench did not simulate; no bench is left so.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
      - 1.982
      - 1.5568
      - 1.2908
-     - failed
+     - 2.4198
      - 2.0635
      - 1.4847
    * - Passband edge after tuning (``tuned.edge_mhz``)
@@ -196,7 +196,7 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
      - 1.0181
      - 0.99208
      - 1.0205
-     - failed
+     - 0.99312
      - 0.9955
      - 1.0177
    * - Passband edge, VOUT load 0.05 pF (``tuned.edge_min_load_mhz``)
@@ -204,7 +204,7 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
      - 1.0234
      - 0.99789
      - 1.0256
-     - failed
+     - 0.99897
      - 1.0014
      - 1.023
    * - Passband edge, VOUT load 0.15 pF (``tuned.edge_max_load_mhz``)
@@ -212,7 +212,7 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
      - 1.0131
      - 0.98625
      - 1.0153
-     - failed
+     - 0.98738
      - 0.98972
      - 1.0127
    * - Ripple (``tuned.ripple_db``)
@@ -220,7 +220,7 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
      - 1.0179
      - 1
      - 1.0332
-     - failed
+     - 1
      - 1
      - 1.0357
    * - DC gain (``tuned.dc_gain_db``)
@@ -228,7 +228,7 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
      - -6.2496
      - -6.2997
      - -6.2318
-     - failed
+     - -6.3494
      - -6.3806
      - -6.2152
    * - Supply rejection (``tuned.psrr_db``)
@@ -236,7 +236,7 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
      - 38.106
      - 33.416
      - 35.764
-     - failed
+     - 34.337
      - 35.106
      - 35.937
    * - THD, 200 mV peak, 200 kHz (``tuned.thd_db``)
@@ -244,7 +244,7 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
      - -55.108
      - -54.504
      - -61.748
-     - failed
+     - -49.32
      - -48.956
      - -60.574
    * - Settling to 1 % (``tuned.settle_us``)
@@ -252,7 +252,7 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
      - 2.4083
      - 2.4333
      - 2.3974
-     - failed
+     - 2.4384
      - 2.4392
      - 2.4034
    * - Output noise, stretch (``tuned.noise_uvrms``)
@@ -260,7 +260,7 @@ The limits are the rows of signoff/winc.limits.toml and signoff/winc.toml. The f
      - **440.48**
      - **577.76**
      - **488.37**
-     - failed
+     - **521.39**
      - **515.33**
      - **493.8**
 
@@ -271,12 +271,11 @@ Each run of the script writes every figure that the benches print to its output 
 Misses
 ------
 
-The runs left 16 figures out of their rows and one bench that did not simulate:
+The runs left 17 figures out of their rows, and every bench simulated at every crossing:
 
 - OTA excess phase (``ota.phase_deg``) is outside -0.3 to 0.3 degrees at five of the six crossings. With the phase trims set to centre the spread over the corners it reads -0.26189 at slow_cold_high, 0.33172 at fast_hot_low, 0.37202 at slow_hot_high, -0.37142 at fast_cold_low, -0.4702 at slow_fast_passives and 0.48247 at fast_slow_passives. The worst drive is ``inp`` alone at slow_cold_high and fast_hot_low and ``inn`` alone at the other four crossings. The two crossings with passives against the transistors are the worst, because the trim MIMs then move against the MOS capacitance they cancel.
 - OTA Gm balance (``ota.gm_ratio_pct``) is outside -0.5 to 0.5 % at all six crossings. It reads -1.4013 at slow_cold_high, -1.4867 at fast_hot_low, -1.2256 at slow_hot_high, -1.7569 at fast_cold_low, -1.9691 at slow_fast_passives and -1.126 at fast_slow_passives.
-- Output noise (``tuned.noise_uvrms``), a stretch row, is above 400 uVrms at the five crossings where the tuned bench ran. It reads 440.48 at slow_cold_high, 577.76 at fast_hot_low, 488.37 at slow_hot_high, 515.33 at slow_fast_passives and 493.8 at fast_slow_passives.
-- The tuned bench did not simulate at fast_cold_low. Its command exited with 1 because ngspice failed in the C-reference step of the tuning (tune/c_reference) with "Warning: source stepping failed". The log is build/crossings/tuned.fast_cold_low/signoff/spec/tuned/ff_cold_vdd_3.0/command.log.
+- Output noise (``tuned.noise_uvrms``), a stretch row, is above 400 uVrms at all six crossings. It reads 440.48 at slow_cold_high, 577.76 at fast_hot_low, 488.37 at slow_hot_high, 521.39 at fast_cold_low, 515.33 at slow_fast_passives and 493.8 at fast_slow_passives.
 
 The runs that made this record
 ------------------------------
@@ -286,3 +285,5 @@ The first two runs were made on the working tree over commit a664c7d. ``make cro
 After the tester's decks moved to the KLU solver (commit b5f2211), ``python3 benches/crossings.py --bench tuned --crossing fast_cold_low`` ran the tuned bench again at that crossing on commit 6f8cf7f (164 s). The tuning itself then completed, and the bench stopped one step later: the operating point of the AC and noise run (measure/ac), which keeps the sparse solver because KLU breaks .noise, failed with "Warning: source stepping failed". The tuned bench therefore still has no figures at fast_cold_low.
 
 After the phase trims were set to centre the spread over the corners (xcn 6.225 um, xcp 5.45 um), ``python3 benches/crossings.py --bench ota --check`` ran the ota bench again at the six crossings and both reference crossings on commit d934df8, in 30 s with no local changes. Both references gave signoff's 17 figures. The excess phase row of the table is from that run. The other OTA figures of the table come from DC runs, which the trims do not enter, and the new run gave each of them again to every printed digit.
+
+The tuned bench then took one operating point for its AC, noise, step and tone runs from a KLU ``op`` run at the tuned VC, given to each of them as ``.nodeset`` lines, and its step and tone runs moved to KLU (commit d83eb8d). A first try with the nodesets on the AC and noise run alone (working tree over 5b01d65, 92 s) passed measure/ac and stopped in the step run (measure/step), whose operating point failed in the same way. ``python3 benches/crossings.py --bench tuned --crossing fast_cold_low`` on the working tree over 5b01d65 with the change to winc/measure.py that commit d83eb8d took unchanged then ran the whole bench at fast_cold_low in 101 s. The tuned figures at fast_cold_low are from that run; the tuned figures at the other five crossings are still those of the ``make crossings`` run on a664c7d, before the phase trims were centred and before the operating point changed. ``signoff sim signoff/winc.toml tuned --corner tt`` on the same tree gave the same figures as the tt run before the change, to the digits that run was noted with (edge 1.0049 MHz, DC gain -6.273 dB, supply rejection 36.19 dB, THD -54.85 dB, noise 503.9 uVrms, settling 2.417 us).

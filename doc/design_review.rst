@@ -95,7 +95,7 @@ A review of the first landing found the six cases below, each in a run of that l
    * - 3
      - 64 % of the output noise power is in winc_bias, 55 % in the fold reference branch that all five OTAs copy.
      - minor (stretch row)
-     - A filter on vbp was tried and not kept, because its subthreshold series element stopped the operating point from converging at ss. A larger fold reference is the next step.
+     - None kept. A filter on vbp was tried and not kept, because its subthreshold series element stopped the operating point from converging at ss. The fold reference at four and at eight times its current (scratch runs on the schematic core) showed that no size of it within the 0.45 mA supply limit reaches 400 uVrms at ff (doc/failures.rst).
      - ``tuned.noise_uvrms`` (stretch row, open)
    * - 4
      - Supply rejection is 31.4 dB at ss_hot with a DC path (37.4 dB at 1 kHz), and the layout will add coupling onto N1 to N3.

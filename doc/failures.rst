@@ -92,6 +92,16 @@ The tuned bench's .noise at tt puts 55 % of the output noise power in the fold r
 
 A subthreshold PMOS with its gate held one diode drop under the reference (a 1/25 to 1/100 copy of a diode fed with 20 nA, 0.2 to 0.7 GOhm) was tried into six 1 pF PMOS capacitors, with a power-on bypass across it. The operating point then failed at ss in every size tried (gmin and source stepping both failed, and ngspice fell back to a transient operating point). A resistor of the same value converged, so the subthreshold device at its gate bias is the cause. The filter was not kept. The stretch row ``output_noise`` stays printed and open. A larger reference branch (the fold reference at four times the fold current) would also lower this share and the supply coupling through vbp, at 37 uA more supply current, and is not built yet.
 
+Output noise of the fold reference
+----------------------------------
+
+After the filter on vbp failed, the fold reference branch itself was made larger, at the OTA's current density, in two further recorded attempts. Both were scratch copies of commit d83eb8d with the fold switch replicas, fold diodes, tail copies, sink copies and their switch replicas repeated and the two shared cascodes widened in step. The copies ran the schematic core (winc_core without its layout key), where the MIM arrays sized for the extraction give C1 = 1.89 pF, so the noise reads 537 uVrms at tt against 504 on the extraction. Each figure is from ``signoff sim signoff/winc.toml tuned`` at the corner named:
+
+- Four times the fold current (74.4 uA in the branch): 454 uVrms at tt.
+- Eight times (148.8 uA): 403 uVrms at tt, and 470 against 623 uVrms at ff. The supply bench on the same copy read 0.322 mA at tt against 0.210 mA.
+
+The falls fit an output noise power of R + F x 2/N for a branch of N copies, with F the fold branch's share at N = 2: at tt F is 57 % and R leaves 351 uVrms, at ff R leaves 406 uVrms (schematic). Scaled by the extracted core's ratio at each corner, eight copies would give about 378 uVrms at tt and 439 at ff. The most copies that the 0.45 mA supply limit allows at tt is fourteen (about 0.43 mA), which leaves about 414 uVrms at ff on the extraction, so no size of this branch meets 400 uVrms at every corner, nor the 380 uVrms design target. The rest is the OTAs' own devices and the tail reference. The branch stays at two copies: eight would cost half as much again of the macro's supply current for a row that would still miss at the hot corners. The stretch row ``output_noise`` stays printed and open with its best figure.
+
 Phase lead of the drawn OTA
 ---------------------------
 
@@ -117,4 +127,4 @@ The first extracted filter gave 24.7 dB of supply rejection at 1 MHz at tt again
 Operating point on the extracted core
 -------------------------------------
 
-On the extracted core the first operating point of the Gm monitor deck failed at ss (gmin and source stepping both failed), and in the 30-sample offset run the C-reference or the Gm-monitor deck failed in two samples. At the bottom of the tester's grid (VC = 1.0 V) Gm is near zero at the slow corners and the ladder's nodes are held only weakly. Fix: the Gm sweep holds VC at the middle of its grid until it starts, and the tester's decks use the KLU solver, which found the operating point in every failing case tried. They run no .noise, which KLU would break. The system bench also stopped at ss with "timestep too small" at 85 us, on the cut shifter's output, with VC at the bottom of the grid in the Gm monitor. With KLU it ran through at ss but stopped at ff_cold at 65 us on a logic output (.ci/run over b5f2211). Scratch runs of the whole deck with KLU and a node shunt of 0.1 fF instead of 0.01 fF ran through at both corners with no failed check, so the system bench uses KLU and the configuration's shunt is 0.1 fF on every node.
+On the extracted core the first operating point of the Gm monitor deck failed at ss (gmin and source stepping both failed), and in the 30-sample offset run the C-reference or the Gm-monitor deck failed in two samples. At the bottom of the tester's grid (VC = 1.0 V) Gm is near zero at the slow corners and the ladder's nodes are held only weakly. Fix: the Gm sweep holds VC at the middle of its grid until it starts, and the tester's decks use the KLU solver, which found the operating point in every failing case tried. They run no .noise, which KLU would break. The system bench also stopped at ss with "timestep too small" at 85 us, on the cut shifter's output, with VC at the bottom of the grid in the Gm monitor. With KLU it ran through at ss but stopped at ff_cold at 65 us on a logic output (.ci/run over b5f2211). Scratch runs of the whole deck with KLU and a node shunt of 0.1 fF instead of 0.01 fF ran through at both corners with no failed check, so the system bench uses KLU and the configuration's shunt is 0.1 fF on every node. The tuned bench at the crossing ff, -20 C, 3.0 V (doc/crossings.rst) then completed its tuning and failed the operating point of its AC and noise run, which keeps the sparse solver because KLU breaks .noise, and after that of its step run. The bench now finds the operating point once with a KLU ``op`` run at the tuned VC and gives it to its AC, noise, step and tone runs as ``.nodeset`` lines, and its step and tone runs use KLU (commit d83eb8d). It then ran at that crossing with every row met but the stretch noise row (``python3 benches/crossings.py --bench tuned --crossing fast_cold_low``).
