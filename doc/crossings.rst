@@ -287,3 +287,5 @@ After the tester's decks moved to the KLU solver (commit b5f2211), ``python3 ben
 After the phase trims were set to centre the spread over the corners (xcn 6.225 um, xcp 5.45 um), ``python3 benches/crossings.py --bench ota --check`` ran the ota bench again at the six crossings and both reference crossings on commit d934df8, in 30 s with no local changes. Both references gave signoff's 17 figures. The excess phase row of the table is from that run. The other OTA figures of the table come from DC runs, which the trims do not enter, and the new run gave each of them again to every printed digit.
 
 The tuned bench then took one operating point for its AC, noise, step and tone runs from a KLU ``op`` run at the tuned VC, given to each of them as ``.nodeset`` lines, and its step and tone runs moved to KLU (commit d83eb8d). A first try with the nodesets on the AC and noise run alone (working tree over 5b01d65, 92 s) passed measure/ac and stopped in the step run (measure/step), whose operating point failed in the same way. ``python3 benches/crossings.py --bench tuned --crossing fast_cold_low`` on the working tree over 5b01d65 with the change to winc/measure.py that commit d83eb8d took unchanged then ran the whole bench at fast_cold_low in 101 s. The tuned figures at fast_cold_low are from that run; the tuned figures at the other five crossings are still those of the ``make crossings`` run on a664c7d, before the phase trims were centred and before the operating point changed. ``signoff sim signoff/winc.toml tuned --corner tt`` on the same tree gave the same figures as the tt run before the change, to the digits that run was noted with (edge 1.0049 MHz, DC gain -6.273 dB, supply rejection 36.19 dB, THD -54.85 dB, noise 503.9 uVrms, settling 2.417 us).
+
+The tab that joins xcn to inn was then moved by 2.5 nm onto the drawing grid; the crossings were not run again for that change, after which the ota bench at tt gave the same excess phase (0.022477 degrees).

@@ -119,6 +119,11 @@ Two further attempts were recorded, each with the ota bench:
 
 A metal trim would read as corner-free in the extracted netlist only because the extraction has no capacitor corner, while the kit's own parasitic capacitor model follows the same +-10 %, so it was not tried. The row ``ota_excess_phase`` stays open with its best figure. The filter's edge and ripple hold at every corner.
 
+Phase trim tab off the drawing grid
+-----------------------------------
+
+With xcn at 6.225 um the Metal5 tab and via stack that join its bottom plate to inn sat at half the side, 2.5 nm off the kit's 5 nm drawing grid, and the core failed the kit's DRC deck on the off-grid rules of Metal2 to Metal5 and Via2 to Via4 in every OTA (``signoff run signoff/winc_core.toml`` in .ci/run over 51f3c9c). The ota bench, which extracts the drawn OTA without DRC, had not shown it. Fix: the layout script puts both tabs on the grid, and the core passes DRC again (``signoff run signoff/winc_core.toml``). The drawn OTA's phase at tt is unchanged at 0.0225 degrees (``signoff sim`` of bench ota at tt).
+
 Supply rejection of the drawn core
 ----------------------------------
 

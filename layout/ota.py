@@ -17,6 +17,7 @@ TIE_GAP = 2.0     # Activ to Activ around a tie column
 WIRE = 0.3        # Metal2 bus and Metal1 strap width
 LINE = 0.2        # sa, sb and nc, at the minimum width
 STACK = 1.25      # MIM edge to the centre of its TopVia1 landing
+GRID = 0.005      # the kit's drawing grid
 
 
 def box(cell, layer, x1, y1, x2, y2):
@@ -27,6 +28,10 @@ def box(cell, layer, x1, y1, x2, y2):
 
 def span(l, ng):
     return 2 * END + ng * l + (ng - 1) * SPLIT
+
+
+def on_grid(value):
+    return round(value / GRID) * GRID
 
 
 def size(value):
@@ -497,7 +502,8 @@ def draw(layout):
     via(cell, land_x, band_y)
     box(cell, "Metal1", sink.column(2) - 0.08, band_y - 0.15, land_x, band_y + 0.15)
 
-    inn_tab, inp_tab = cn_x + XCN_SIDE / 2, cp_x + XCP_SIDE / 2
+    # A trim side may sit on the grid while half of it does not.
+    inn_tab, inp_tab = on_grid(cn_x + XCN_SIDE / 2), on_grid(cp_x + XCP_SIDE / 2)
     box(cell, "Metal5", inn_tab - 0.4, mim_y, inn_tab + 0.4, inn_y - 0.4)
     box(cell, "Metal5", inp_tab - 0.4, mim_y + XCP_SIDE, inp_tab + 0.4, inp_y + 0.4)
     for tab, y, name in ((inn_tab, inn_y, "inn"), (inp_tab, inp_y, "inp")):
