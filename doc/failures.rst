@@ -115,14 +115,14 @@ The drawn OTA's excess phase moved from -0.27 degrees (ff_cold) to +0.37 degrees
 Two further attempts were recorded, each with the ota bench:
 
 - The cascode gates were moved onto a node fed from ng through 100 MOhm and held by 10 pF to VSS (scratch run at tt). The common-mode part fell from 3.0 to 1.8 degrees, but the pair's Vds would then follow each input at signal frequencies and lose up to 0.4 V of headroom, so it was not kept. An ideal buffer from ng to the cascode gates took 0.65 degrees off the common-mode part, which is the most a follower could give.
-- The trims were set to centre the spread instead of zeroing the typical part: xcn went from 6.27 um to 6.225 um and xcp from 5.4 um to 5.45 um. The phase now reads -0.32 to +0.32 degrees over the five corners (bench ota), and the phase from inp is within -0.21 to +0.28.
+- The trims were set to centre the spread instead of zeroing the typical part: xcn went from 6.27 um to 6.225 um and xcp from 5.4 um to 5.45 um. The phase now reads -0.32 to +0.32 degrees over the five corners (bench ota; the same in .ci/run over 6fb4ade), and the phase from inp is within -0.21 to +0.28.
 
 A metal trim would read as corner-free in the extracted netlist only because the extraction has no capacitor corner, while the kit's own parasitic capacitor model follows the same +-10 %, so it was not tried. The row ``ota_excess_phase`` stays open with its best figure. The filter's edge and ripple hold at every corner.
 
 Phase trim tab off the drawing grid
 -----------------------------------
 
-With xcn at 6.225 um the Metal5 tab and via stack that join its bottom plate to inn sat at half the side, 2.5 nm off the kit's 5 nm drawing grid, and the core failed the kit's DRC deck on the off-grid rules of Metal2 to Metal5 and Via2 to Via4 in every OTA (``signoff run signoff/winc_core.toml`` in .ci/run over 51f3c9c). The ota bench, which extracts the drawn OTA without DRC, had not shown it. Fix: the layout script puts both tabs on the grid, and the core passes DRC again (``signoff run signoff/winc_core.toml``). The drawn OTA's phase at tt is unchanged at 0.0225 degrees (``signoff sim`` of bench ota at tt).
+With xcn at 6.225 um the Metal5 tab and via stack that join its bottom plate to inn sat at half the side, 2.5 nm off the kit's 5 nm drawing grid, and the core failed the kit's DRC deck on the off-grid rules of Metal2 to Metal5 and Via2 to Via4 in every OTA (``signoff run signoff/winc_core.toml`` in .ci/run over 51f3c9c). The ota bench, which extracts the drawn OTA without DRC, had not shown it. Fix: the layout script puts both tabs on the grid, and the core passes DRC again (``signoff run signoff/winc_core.toml``, and .ci/run over 6fb4ade). The drawn OTA's phase at tt is unchanged at 0.0225 degrees (``signoff sim`` of bench ota at tt).
 
 Supply rejection of the drawn core
 ----------------------------------

@@ -17,24 +17,24 @@ VIN ─►[OTA1]─o──┬── N1 ─►[OTA2]──┬── N2 ─►[OTA
 
 The core is drawn (doc/layout.rst) and every bench that places it simulates Magic's extraction of the drawn core, with wiring capacitance. The OTA's own bench simulates the drawn OTA alone (cell winc_ota_drawn), except its headroom, which is read on the schematic OTA (bench ota_headroom) because the extracted devices lose their names. The level shifter bench and the bias in the OTA bench are schematic. signoff labels every row of the kind-models configuration "on the schematic" in its table, including those whose netlist is the extraction.
 
-The figures below are from one run of .ci/run in a clean clone of commit 6f8cf7f, on 8 cores: `signoff run signoff/winc_core.toml` (SIGNOFF PASS) and `signoff run signoff/winc.toml` over the five corners of signoff/winc.limits.toml (tt; ss at -20 C and 3.0 V; ff at 85 C and 3.6 V; ss_hot at 85 C and 3.0 V; ff_cold at -20 C and 3.6 V). The whole of .ci/run took 1632 s. The whole-circuit checks (power-up and mode sequence) failed none at any corner. In that run the operating point of the offset deck did not converge for one of the 30 mismatch samples, so the offset and per-sample rows are from the run of b5f2211, where all 30 converged; the offset and passband decks now use KLU like the tester's.
+The figures below are from one run of .ci/run in a clean clone of commit 6fb4ade, on 8 cores: `signoff run signoff/winc_core.toml` (SIGNOFF PASS) and `signoff run signoff/winc.toml` over the five corners of signoff/winc.limits.toml (tt; ss at -20 C and 3.0 V; ff at 85 C and 3.6 V; ss_hot at 85 C and 3.0 V; ff_cold at -20 C and 3.6 V). The whole of .ci/run took 1660 s. The whole-circuit checks (power-up and mode sequence) failed none at any corner, and all 30 mismatch samples of the offset bench tuned and simulated.
 
 | Figure | Limit | tt | Worst over the corners | Corner |
 |---|---|---|---|---|
-| Passband edge after tuning | 0.95 to 1.05 MHz | 1.007 MHz | 0.991 to 1.021 MHz | ff, ss_hot |
-| Passband edge, VOUT load 0.05 / 0.15 pF | 0.95 to 1.05 MHz | 1.012 / 1.001 MHz | 0.986 to 1.026 MHz | ff, ss_hot |
-| Ripple | at most 1.3 dB | 1.00 dB | 1.04 dB | ss_hot |
+| Passband edge after tuning | 0.95 to 1.05 MHz | 1.005 MHz | 0.990 to 1.019 MHz | ff, ss_hot |
+| Passband edge, VOUT load 0.05 / 0.15 pF | 0.95 to 1.05 MHz | 1.010 / 1.000 MHz | 0.984 to 1.024 MHz | ff, ss_hot |
+| Ripple | at most 1.3 dB | 1.00 dB | 1.01 dB | ss_hot |
 | DC gain | -6.0 +- 0.5 dB | -6.27 dB | -6.34 to -6.23 dB | ss, ff |
 | Supply rejection, 1 kHz to 1 MHz | at least 30 dB | 36.2 dB | 33.6 dB | ff |
 | THD, 200 mV peak, 200 kHz | at most -40 dB | -54.8 dB | -51.9 dB | ss, ff_cold |
 | Settling to 1 % after a 100 mV step | at most 5 us | 2.42 us | 2.44 us | ff_cold |
-| Output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | at most 400 uVrms | 504 uVrms | 437 to 582 uVrms, unmet | ss, ff |
+| Output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | at most 400 uVrms | 504 uVrms | 437 to 581 uVrms, unmet | ss, ff |
 | Supply current, normal mode | at most 0.45 mA | 0.210 mA | held at tt only | |
-| Output offset, mean +- 3 sigma, 30 tuned samples | +- 75 mV | -23.9 to +41.5 mV | | tt |
-| Edge / ripple / DC gain of each tuned sample | as above | 0.988 to 1.027 MHz / at most 1.012 dB / -6.34 to -6.19 dB | | tt |
+| Output offset, mean +- 3 sigma, 30 tuned samples | +- 75 mV | -25.0 to +44.1 mV | | tt |
+| Edge / ripple / DC gain of each tuned sample | as above | 0.990 to 1.022 MHz / at most 1.012 dB / -6.35 to -6.22 dB | | tt |
 | Core DC gain, core alone (winc_core.toml) | -6.0 +- 0.5 dB | -6.27 dB | -6.34 to -6.24 dB | ss, ff |
 | Highest Gm of the sweep over the target | at least 1.10 | 1.79 | 1.12 | ss_hot |
-| Drawn OTA's excess phase at 1 MHz | +- 0.3 degrees | 0.07 | -0.27 to +0.37, unmet | ff_cold, ss_hot |
+| Drawn OTA's excess phase at 1 MHz | +- 0.3 degrees | 0.02 | -0.32 to +0.32, unmet | ff_cold, ss_hot |
 | Drawn OTA's Gm balance between inputs | +- 0.5 % | -1.44 % | -1.97 %, unmet | ss |
 | Drawn OTA's output resistance | at least 100 MOhm | 721 MOhm | 481 MOhm | ff |
 | Schematic OTA's headroom / saturation margin | 100 mV / 0 mV | 249 / 138 mV | 146 / 28 mV | ff, ff_cold |
@@ -43,7 +43,7 @@ The figures below are from one run of .ci/run in a clean clone of commit 6f8cf7f
 | LU.b, worst N+ to substrate tie (own script) | at most 20 um | 13.7 um | drawn layout | |
 | Wide-metal spacing violations (own script) | 0 | 0 | drawn layout | |
 
-The drawn core passes the kit's DRC deck with no error and matches its schematic in lvs (316 devices and 12 ports). The planted layout fault (a via dropped on OTA3's vbnc line) is caught by lvs, and the planted circuit fault in the level shifter by its bench. The typical part tuned to VC = 1.817 V from C1 = 2.006 pF, read as C(10) - C(11) against a pad and channel of 20.29 pF. The crossings of the specification's ranges, run outside CI, are in doc/crossings.rst. Rows not met, and parts not built yet, stand in signoff/pending with their reasons.
+The drawn core passes the kit's DRC deck with no error and matches its schematic in lvs (315 devices and 12 ports). The planted layout fault (a via dropped on OTA3's vbnc line) is caught by lvs, and the planted circuit fault in the level shifter by its bench. The typical part tuned to VC = 1.818 V from C1 = 2.007 pF, read as C(10) - C(11) against a pad and channel of 20.29 pF. The crossings of the specification's ranges, run outside CI, are in doc/crossings.rst. Rows not met, and parts not built yet, stand in signoff/pending with their reasons.
 
 ![Tuned response at tt](doc/response_tt.png)
 
