@@ -256,7 +256,7 @@ def passband(setup, folder, vc):
 
 
 def _tran_run(setup, folder, vc, signal, stop, step, title, start):
-    # The signal starts at VCM, so the operating point of the AC run holds at time zero.
+    # start: the .nodeset lines of _operating_point, which hold at time zero because the signal starts at VCM.
     body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=signal) + start + fixture.KLU
     control = ["save v(vout)", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "write tran.raw v(vout)"]
     return ngspice.run(ngspice.deck(setup, title, body, "\n".join(control)), folder, ["tran"])
