@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 
 BENCHES := ota ota_headroom lshift supply system tuned offset nodes
 
-.PHONY: all build deps layout test tune plots signoff lock clean $(BENCHES)
+.PHONY: all build deps layout test tune plots signoff lock clean offset-200 $(BENCHES)
 
 all: build
 
@@ -52,6 +52,16 @@ $(BENCHES): build/.deps build
 .PHONY: crossings
 crossings: build/.deps build/layout/winc_core.gds
 	$(PYTHON) benches/crossings.py --check
+
+# LONG RECORDS, OUTSIDE CI (doc/records.rst)
+# signoff sim's exit status is printed and not acted on, so that the summary lists failed samples too.
+JOBS ?= 4
+
+offset-200: build/.deps build
+	mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/records/offset200; \
+	    echo "signoff sim exit status $$?"
+	$(PYTHON) benches/offset_record.py build/records/offset200 --samples 200 --csv build/records/offset200.csv
 
 # PLOTS, FROM THE TUNED BENCH OF THIS CORNER
 plots: tune
