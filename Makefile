@@ -77,3 +77,9 @@ signoff: build/.deps build
 
 clean:
 	rm -rf build
+
+# CONTROL LOGIC BENCHES
+.PHONY: ctrl_bench ctrl_reset ctrl_flow
+
+ctrl_bench ctrl_reset ctrl_flow:
+	$(SIGNOFF) sim $(CONFIG) $@
