@@ -87,8 +87,16 @@ def spice_options(config=ROOT / "signoff/winc.toml"):
     return tomllib.loads(Path(config).read_text())["spice"]["options"]
 
 
-def own_setup(folder, core=None, process="tt", vdd=3.3, vddl=1.2, temp=27, passives="typ", seed=None):
-    """A header and cell netlist written like signoff's, for runs outside signoff."""
+EXTRACTED = ROOT / "build/extracted"
+
+
+def own_setup(folder, core=None, process="tt", vdd=3.3, vddl=1.2, temp=27, passives="typ", seed=None,
+              extracted=False):
+    """A header and cell netlist written like signoff's, for runs outside signoff.
+
+    With extracted, the netlist holds Magic's extractions of winc_core and winc_ota_drawn from
+    `signoff extract` (build/extracted) beside the schematic leaf cells, as signoff's own does.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     core = Path(core or default_core()).resolve()
@@ -110,8 +118,15 @@ def own_setup(folder, core=None, process="tt", vdd=3.3, vddl=1.2, temp=27, passi
     cells = [f'.include "{IO_SPICE}"']
     for cell in LEAF_CELLS:
         path = ROOT / "circuits" / f"{cell}.sp"
-        if path.exists() and core == (ROOT / "circuits/winc_core.sp").resolve():
+        if path.exists() and (extracted or core == (ROOT / "circuits/winc_core.sp").resolve()):
             cells.append(f'.include "{path}"')
+    if extracted:
+        for cell in ("winc_core", "winc_ota_drawn"):
+            path = EXTRACTED / f"{cell}.spice"
+            if not path.exists():
+                raise SimulationError(f"no extraction {path}: run signoff extract signoff/winc.toml {cell}")
+            cells.append(f'.include "{path}"')
+        core = None
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(cells) + "\n")
     return Setup(header, netlist, core, folder, vdd, vddl, process, str(seed or ""))
