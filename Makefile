@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 
 BENCHES := ota ota_headroom lshift supply system tuned offset nodes
 
-.PHONY: all build deps layout test tune plots signoff lock clean offset-200 $(BENCHES)
+.PHONY: all build deps layout test tune plots signoff lock clean offset-200 mc thd $(BENCHES)
 
 all: build
 
@@ -56,6 +56,20 @@ crossings: build/.deps build/layout/winc_core.gds
 # LONG RECORDS, OUTSIDE CI (doc/records.rst)
 # signoff sim's exit status is printed and not acted on, so that the summary lists failed samples too.
 JOBS ?= 4
+
+# Magic's extractions, for the model's runs outside signoff
+EXTRACTED := build/extracted/winc_core.spice build/extracted/winc_ota_drawn.spice
+
+build/extracted/%.spice: build/layout/winc_core.gds
+	$(SIGNOFF) extract $(CONFIG) $*
+
+mc: build/.deps $(EXTRACTED)
+	$(PYTHON) benches/model_mc.py --jobs $(JOBS)
+	$(PYTHON) doc/plot_mc.py
+
+thd: build/.deps $(EXTRACTED)
+	$(PYTHON) benches/model_thd.py --jobs $(JOBS)
+	$(PYTHON) doc/plot_thd.py
 
 offset-200: build/.deps build
 	mkdir -p build/records

@@ -177,6 +177,32 @@ def ota_point(setup, folder, vc, temp=None):
     )
 
 
+@dataclass
+class OtaSample:
+    gm_plus: float   # A/V from inp, inn at VCM
+    gm_minus: float  # A/V from inn, inp at VCM
+    offset: float    # A out of the output at rest
+
+
+def ota_sample(setup, folder, vc, temp=None):
+    """Gm from each input and the rest current: the figures that mismatch moves."""
+    vcm, step = setup.vdd / 2, tester.GM_STEP
+    body = _ota_fixture(setup.vdd, vc) + _temperature(temp)
+    control = "\n".join([
+        "op", "write rest.raw i(vo)",
+        f"dc vp {vcm - step:.9g} {vcm + step:.9g} {2 * step:.9g}", "write plus.raw i(vo)",
+        f"dc vn {vcm - step:.9g} {vcm + step:.9g} {2 * step:.9g}", "write minus.raw i(vo)",
+    ])
+    run = ngspice.run(ngspice.deck(setup, "winc OTA block: mismatch figures", body, control), folder,
+                      ["rest", "plus", "minus"])
+    plus = _finite("Gm sweep from inp", run.table("plus")["i(vo)"].real)
+    minus = _finite("Gm sweep from inn", run.table("minus")["i(vo)"].real)
+    if plus.size != 2 or minus.size != 2:
+        raise BlockError("a Gm sweep of one OTA sample has the wrong length")
+    return OtaSample((plus[1] - plus[0]) / (2 * step), (minus[0] - minus[1]) / (2 * step),
+                     float(_finite("rest current", run.table("rest")["i(vo)"].real)[0]))
+
+
 # SWITCH, PAD AND MIM
 
 @dataclass
@@ -251,6 +277,21 @@ def mim(setup, folder, sizes, temp=None):
     return values
 
 
+def mim_arrays(setup, folder, arrays, temp=None):
+    """Capacitance of whole arrays, each a list of (width, length) units in parallel, so mismatch is drawn per unit."""
+    lines, names = [], sorted(arrays)
+    for index, name in enumerate(names):
+        lines.append(f"v{index} t{index} 0 dc 0 ac 1")
+        lines += [f"x{index}_{unit} t{index} 0 cap_cmim w={width:g}u l={length:g}u"
+                  for unit, (width, length) in enumerate(arrays[name])]
+    body = "\n".join(lines) + "\n" + _temperature(temp)
+    currents = " ".join(f"i(v{index})" for index in range(len(names)))
+    control = f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}\nwrite arrays.raw {currents}"
+    table = ngspice.run(ngspice.deck(setup, "winc MIM arrays", body, control), folder, ["arrays"]).table("arrays")
+    return {name: float(_finite("array current", -table[f"i(v{index})"][0].imag)) / OMEGA
+            for index, name in enumerate(names)}
+
+
 # EXTRACTED NETLISTS
 
 VALUE = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
@@ -264,9 +305,24 @@ def _number(text):
     return float(match[1]) * SCALE[match[2].lower()]
 
 
+def _netlist_text(path, depth=0):
+    """A netlist with its .include files in place, as the runs outside signoff write them."""
+    text = Path(path).read_text()
+    if depth > 2:
+        return text
+    parts = []
+    for line in text.splitlines():
+        words = line.split(maxsplit=1)
+        if words and words[0].lower() == ".include":
+            parts.append(_netlist_text(words[1].strip().strip('"'), depth + 1))
+        else:
+            parts.append(line)
+    return "\n".join(parts) + "\n"
+
+
 def subcircuit(netlist, name):
     """Element lines of one subcircuit, continuation lines joined."""
-    text = Path(netlist).read_text()
+    text = _netlist_text(netlist)
     match = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
     if not match:
         raise BlockError(f"no subcircuit {name} in {netlist}")

@@ -262,6 +262,20 @@ def _tran_run(setup, folder, vc, signal, stop, step, title, start):
     return ngspice.run(ngspice.deck(setup, title, body, "\n".join(control)), folder, ["tran"])
 
 
+def tone_distortion(setup, folder, vc, peak, start):
+    """THD of VOUT for a 200 kHz tone of the given peak about VCM, in normal mode at vc."""
+    period = 1 / TONE
+    signal = f"sin({setup.vdd / 2:.9g} {peak:g} {TONE:g})"
+    table = _tran_run(setup, folder, vc, signal, (TONE_SETTLE + TONE_PERIODS) * period, period / 500,
+                      f"winc tuned 200 kHz tone, {peak:g} V peak", start).table("tran")
+    return harmonic_distortion(table["time"].real, table["v(vout)"].real, TONE, TONE_SETTLE * period, TONE_PERIODS)
+
+
+def operating_point(setup, folder, vc):
+    """The .nodeset lines of normal mode at vc, for the transient runs."""
+    return _operating_point(setup, folder, vc)
+
+
 def characterise(setup, folder, vc):
     """AC at three loads, supply AC, noise, step and tone, all in normal mode at the tuned VC."""
     folder = Path(folder)
@@ -287,11 +301,7 @@ def characterise(setup, folder, vc):
                      start)
     step_table = step.table("tran")
 
-    period = 1 / TONE
-    tone_signal = f"sin({vcm:.9g} {TONE_PEAK:g} {TONE:g})"
-    tone = _tran_run(setup, folder / "tone", vc, tone_signal, (TONE_SETTLE + TONE_PERIODS) * period, period / 500,
-                     "winc tuned 200 kHz tone", start)
-    tone_table = tone.table("tran")
+    thd = tone_distortion(setup, folder / "tone", vc, TONE_PEAK, start)
 
     return Figures(
         edge=edge,
@@ -300,8 +310,7 @@ def characterise(setup, folder, vc):
         ripple=ripple(freq, gain, edge),
         dc_gain=dc_gain(freq, gain),
         psrr=supply_rejection(freq, nominal["v(vout)"], supply["v(vout)"]),
-        thd=harmonic_distortion(tone_table["time"].real, tone_table["v(vout)"].real, TONE, TONE_SETTLE * period,
-                                TONE_PERIODS),
+        thd=thd,
         noise=integrated_noise(noise["frequency"].real, noise["onoise_spectrum"].real),
         settle=settling_time(step_table["time"].real, step_table["v(vout)"].real, STEP_DELAY),
     )

@@ -327,6 +327,9 @@ class Ladder:
                              rtol=1e-9, atol=1e-13)
         if not solution.success:
             raise ModelError(f"the tone did not integrate: {solution.message}")
+        reach = max(amplitude, float(np.max(np.abs(solution.y))))
+        if reach > ota.swing[-1]:
+            raise ModelError(f"a node swung {reach:.3f} V, beyond the {ota.swing[-1]:.2f} V of the OTA's transfer table")
         return solution.t, solution.y[NODES.index("n3")]
 
 
