@@ -187,7 +187,9 @@ class OtaSample:
 def ota_sample(setup, folder, vc, temp=None):
     """Gm from each input and the rest current: the figures that mismatch moves."""
     vcm, step = setup.vdd / 2, tester.GM_STEP
-    body = _ota_fixture(setup.vdd, vc) + _temperature(temp)
+    # The sparse solver's gmin and source stepping miss the first operating point of some mismatch
+    # samples, where KLU finds it. This deck runs no .noise.
+    body = _ota_fixture(setup.vdd, vc) + _temperature(temp) + ".options klu\n"
     control = "\n".join([
         "op", "write rest.raw i(vo)",
         f"dc vp {vcm - step:.9g} {vcm + step:.9g} {2 * step:.9g}", "write plus.raw i(vo)",
