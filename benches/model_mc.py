@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import sys
 import traceback
 from concurrent.futures import ThreadPoolExecutor
@@ -36,14 +37,26 @@ def node_arrays(core):
 
 
 def block_samples(folder, count, vc, arrays, jobs):
-    """Mismatch samples of the OTA and of the node arrays, one seed each, numbered from 1."""
+    """Mismatch samples of the OTA group and of the node arrays, one seed each, numbered from 1."""
     def one(seed):
         setup = ngspice.own_setup(folder / f"seed_{seed}", seed=seed, extracted=True)
-        ota = blocks.ota_sample(setup, setup.folder / "ota", vc)
-        return seed, ota, blocks.mim_arrays(setup, setup.folder / "mim", arrays)
+        group = blocks.ota_group(setup, setup.folder / "ota", vc)
+        return seed, group, blocks.mim_arrays(setup, setup.folder / "mim", arrays)
 
     with ThreadPoolExecutor(jobs) as pool:
         return list(pool.map(one, range(1, count + 1)))
+
+
+def shared_and_own(rows):
+    """Mean, shared and own covariance of [sample, OTA, figure] rows: the bias moves all five OTAs of a part."""
+    samples, count, _ = rows.shape
+    means = rows.mean(axis=1)
+    residuals = rows - means[:, None, :]
+    own = np.einsum("ski,skj->ij", residuals, residuals) / (samples * (count - 1))
+    shared = np.cov(means, rowvar=False) - own / count
+    values, vectors = np.linalg.eigh(shared)
+    shared = vectors @ np.diag(np.clip(values, 0.0, None)) @ vectors.T
+    return means.mean(axis=0), shared, own
 
 
 def main():
@@ -55,30 +68,34 @@ def main():
     setup = ngspice.own_setup(folder / "nominal", extracted=True)
     parameters = model.characterise(setup, folder / "nominal/blocks")
     vc = parameters.ota.vc
-    nominal_ota = blocks.ota_sample(setup, folder / "nominal/ota_sample", vc)
     arrays = node_arrays(parameters.core)
     nominal_arrays = blocks.mim_arrays(setup, folder / "nominal/mim_arrays", arrays)
 
     # BLOCK MISMATCH
-    # Gm from each input and the rest current are drawn together, from the covariance of the block samples.
+    # Gm from each input and the rest current of each OTA are drawn together, as a part shared by the five
+    # OTAs of one part and a part of each OTA's own, from the covariances of the group samples.
+    nominal_group = blocks.ota_group(setup, folder / "nominal/ota_group", vc)
     drawn = block_samples(folder / "blocks", args.blocks, vc, arrays, args.jobs)
-    ota_rows = np.array([[ota.gm_plus / nominal_ota.gm_plus, ota.gm_minus / nominal_ota.gm_minus,
-                          ota.offset - nominal_ota.offset] for _, ota, _ in drawn])
+    ota_rows = np.array([[[ota.gm_plus / nominal.gm_plus, ota.gm_minus / nominal.gm_minus, ota.offset - nominal.offset]
+                          for ota, nominal in zip(group, nominal_group)] for _, group, _ in drawn])
     capacitor_rows = np.array([[mims[node] / nominal_arrays[node] for node in NODES] for _, _, mims in drawn])
     with open(folder / "blocks.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["seed", "gm_plus_ratio", "gm_minus_ratio", "offset_na", *[f"{node}_ratio" for node in NODES]])
-        for (seed, _, _), ota, capacitors in zip(drawn, ota_rows, capacitor_rows):
-            writer.writerow([seed, f"{ota[0]:.6f}", f"{ota[1]:.6f}", f"{ota[2] * 1e9:.4f}",
-                             *[f"{value:.6f}" for value in capacitors]])
-    ota_mean, ota_covariance = ota_rows.mean(axis=0), np.cov(ota_rows, rowvar=False)
+        writer.writerow(["seed", "ota", "gm_plus_ratio", "gm_minus_ratio", "offset_na",
+                         *[f"{node}_ratio" for node in NODES]])
+        for (seed, _, _), group, capacitors in zip(drawn, ota_rows, capacitor_rows):
+            for index, ota in enumerate(group, 1):
+                writer.writerow([seed, index, f"{ota[0]:.6f}", f"{ota[1]:.6f}", f"{ota[2] * 1e9:.4f}",
+                                 *[f"{value:.6f}" for value in capacitors]])
+    ota_mean, ota_shared, ota_own = shared_and_own(ota_rows)
     capacitor_sigma = capacitor_rows.std(axis=0, ddof=1)
 
     # MODEL SAMPLES
     generator = np.random.default_rng(args.seed)
     rows, failed = [], []
     for sample in range(1, args.samples + 1):
-        draws = generator.multivariate_normal(ota_mean, ota_covariance, size=len(model.LADDER))
+        shared = generator.multivariate_normal(ota_mean, ota_shared)
+        draws = shared + generator.multivariate_normal(np.zeros(3), ota_own, size=len(model.LADDER))
         capacitors = 1 + capacitor_sigma * generator.standard_normal(len(NODES))
         variation = model.Variation(
             gm_plus={name: draw[0] for name, draw in zip(model.LADDER, draws)},
@@ -103,10 +120,12 @@ def main():
             writer.writerow({name: (f"{value:.6g}" if name != "sample" else value) for name, value in row.items()})
 
     # SUMMARY
-    print(f"block samples {len(drawn)}: Gm from inp sigma {ota_rows[:, 0].std(ddof=1) * 100:.3f} %, "
-          f"from inn {ota_rows[:, 1].std(ddof=1) * 100:.3f} %, rest current mean {ota_rows[:, 2].mean() * 1e9:.2f} nA "
-          f"about the nominal {nominal_ota.offset * 1e9:.2f} nA, sigma {ota_rows[:, 2].std(ddof=1) * 1e9:.2f} nA, "
-          f"node arrays sigma {', '.join(f'{node} {value * 100:.3f} %' for node, value in zip(NODES, capacitor_sigma))}")
+    print(f"OTA group samples {len(drawn)} of five OTAs each. Sigma shared by a part's five OTAs and sigma of each "
+          f"OTA's own: Gm from inp {math.sqrt(ota_shared[0, 0]) * 100:.3f} % and {math.sqrt(ota_own[0, 0]) * 100:.3f} %, "
+          f"from inn {math.sqrt(ota_shared[1, 1]) * 100:.3f} % and {math.sqrt(ota_own[1, 1]) * 100:.3f} %, "
+          f"rest current {math.sqrt(ota_shared[2, 2]) * 1e9:.2f} nA and {math.sqrt(ota_own[2, 2]) * 1e9:.2f} nA "
+          f"(mean {ota_mean[2] * 1e9:+.2f} nA about the nominal {nominal_group[0].offset * 1e9:.2f} nA). "
+          f"Node arrays sigma {', '.join(f'{node} {value * 100:.3f} %' for node, value in zip(NODES, capacitor_sigma))}")
     print(f"model samples asked {args.samples}, tuned {len(rows)}, failed {len(failed)}")
     for sample, reason in failed:
         print(f"  sample {sample}: {reason}")

@@ -133,3 +133,18 @@ Operating point on the extracted core
 -------------------------------------
 
 On the extracted core the first operating point of the Gm monitor deck failed at ss (gmin and source stepping both failed), and in the 30-sample offset run the C-reference or the Gm-monitor deck failed in two samples. At the bottom of the tester's grid (VC = 1.0 V) Gm is near zero at the slow corners and the ladder's nodes are held only weakly. Fix: the Gm sweep holds VC at the middle of its grid until it starts, and the tester's decks use the KLU solver, which found the operating point in every failing case tried. They run no .noise, which KLU would break. The system bench also stopped at ss with "timestep too small" at 85 us, on the cut shifter's output, with VC at the bottom of the grid in the Gm monitor. With KLU it ran through at ss but stopped at ff_cold at 65 us on a logic output (.ci/run over b5f2211). Scratch runs of the whole deck with KLU and a node shunt of 0.1 fF instead of 0.01 fF ran through at both corners with no failed check, so the system bench uses KLU and the configuration's shunt is 0.1 fF on every node. The tuned bench at the crossing ff, -20 C, 3.0 V (doc/crossings.rst) then completed its tuning and failed the operating point of its AC and noise run, which keeps the sparse solver because KLU breaks .noise, and after that of its step run. The bench now finds the operating point once with a KLU ``op`` run at the tuned VC and gives it to its AC, noise, step and tone runs as ``.nodeset`` lines, and its step and tone runs use KLU (commit d83eb8d). It then ran at that crossing with every row met but the stretch noise row (``python3 benches/crossings.py --bench tuned --crossing fast_cold_low``).
+
+Model's C1 from summed node capacitance
+---------------------------------------
+
+The first cut of the model took the C monitor and C reference readings as the sum of the capacitance switched to TGM, with every other node held at ground. It read C1 as 2.025 pF where the extracted core's ramp reads 2.007 pF at tt, so the model tuned 12 mV higher and its edge came out 1.8 % above the extracted core's (scratch run of the model at tt against the tuned bench of .ci/run over 6fb4ade). The ramp into TGM and its 20 pF channel lasts about 4 us, which is long enough for N2 and N3 to follow N1 through the gyrator, and the reading is the slope of the channel voltage, which every conductance on the joined nodes also bends. Fix: the model runs the tester's ramp as a transient of its own equations, with the channel as one more node behind the pad, and reads it with the tester's own slope code. It then reads 2.019 pF (bench model at tt).
+
+Model conductances taken at 1 MHz
+---------------------------------
+
+With each OTA's conductances taken from its admittance at 1 MHz, the model's DC gain read -6.39 dB where the extracted core reads -6.27 dB (scratch run at tt). The drawn OTA's Gm from inp and from inn move by about 0.4 % in opposite directions between DC and 1 MHz, so its input balance is -1.44 % at DC and -2.15 % at 1 MHz, and the ladder's DC gain follows the balance at DC. Conductances taken at DC alone moved the edge instead. Fix: the model takes the conductances at 10 Hz and the capacitances at 1 MHz, and adds the change of each conductance from DC to 1 MHz as a term in the square of frequency. At the extracted core's tuned VC the model's edge is then 1.0057 MHz against the core's 1.0049 MHz, and its DC gain -6.277 dB against -6.273 dB (scratch run at tt, VC = 1.818 V).
+
+Operating point of an OTA mismatch sample
+-----------------------------------------
+
+In the first ``make mc`` the block bench of mismatch sample 12 failed its operating point: gmin and source stepping both failed and ngspice fell back to a transient operating point, which the runner refuses. Fix: the mismatch deck of the OTA uses the KLU solver, which found it (scratch run of seed 12). The deck runs no .noise.

@@ -184,25 +184,40 @@ class OtaSample:
     offset: float    # A out of the output at rest
 
 
-def ota_sample(setup, folder, vc, temp=None):
-    """Gm from each input and the rest current: the figures that mismatch moves."""
+def ota_group(setup, folder, vc, temp=None):
+    """Five drawn OTAs on one winc_bias, each on its own Ig copy, as in the filter: the figures mismatch moves.
+
+    The OTAs share the bias lines, so a mismatch in the bias moves all five together, as it does in the
+    ladder. Every port is held at VCM.
+    """
     vcm, step = setup.vdd / 2, tester.GM_STEP
+    count = 5
+    lines = ["vdd vdd 0 {vdd}", f"iiref vdd iref {9.3e-6:.9g}", f"vvc vc 0 dc {vc:.9g}",
+             "xbias vdd 0 iref vc vbt vbg vbnc vbp vbpc ig1 ig2 ig3 ig4 ig5 winc_bias",
+             "ven en 0 {vdd}", "venn en_n 0 0"]
+    for k in range(1, count + 1):
+        lines += [f"vp{k} inp{k} 0 dc {vcm:.9g}", f"vn{k} inn{k} 0 dc {vcm:.9g}", f"vo{k} out{k} 0 dc {vcm:.9g}",
+                  f"x{k} vdd 0 inp{k} inn{k} out{k} en en_n ig{k} vbt vbg vbnc vbp vbpc {OTA}"]
     # The sparse solver's gmin and source stepping miss the first operating point of some mismatch
     # samples, where KLU finds it. This deck runs no .noise.
-    body = _ota_fixture(setup.vdd, vc) + _temperature(temp) + ".options klu\n"
-    control = "\n".join([
-        "op", "write rest.raw i(vo)",
-        f"dc vp {vcm - step:.9g} {vcm + step:.9g} {2 * step:.9g}", "write plus.raw i(vo)",
-        f"dc vn {vcm - step:.9g} {vcm + step:.9g} {2 * step:.9g}", "write minus.raw i(vo)",
-    ])
-    run = ngspice.run(ngspice.deck(setup, "winc OTA block: mismatch figures", body, control), folder,
-                      ["rest", "plus", "minus"])
-    plus = _finite("Gm sweep from inp", run.table("plus")["i(vo)"].real)
-    minus = _finite("Gm sweep from inn", run.table("minus")["i(vo)"].real)
-    if plus.size != 2 or minus.size != 2:
-        raise BlockError("a Gm sweep of one OTA sample has the wrong length")
-    return OtaSample((plus[1] - plus[0]) / (2 * step), (minus[0] - minus[1]) / (2 * step),
-                     float(_finite("rest current", run.table("rest")["i(vo)"].real)[0]))
+    body = "\n".join(lines) + "\n" + _temperature(temp) + ".options klu\n"
+    outputs = " ".join(f"i(vo{k})" for k in range(1, count + 1))
+    control = ["op", f"write rest.raw {outputs}"]
+    for k in range(1, count + 1):
+        control += [f"dc vp{k} {vcm - step:.9g} {vcm + step:.9g} {2 * step:.9g}", f"write plus{k}.raw i(vo{k})",
+                    f"dc vn{k} {vcm - step:.9g} {vcm + step:.9g} {2 * step:.9g}", f"write minus{k}.raw i(vo{k})"]
+    run = ngspice.run(ngspice.deck(setup, "winc OTA group on one bias: mismatch figures", body, "\n".join(control)),
+                      folder, ["rest"] + [f"{kind}{k}" for k in range(1, count + 1) for kind in ("plus", "minus")])
+    rest = run.table("rest")
+    samples = []
+    for k in range(1, count + 1):
+        plus = _finite("Gm sweep from inp", run.table(f"plus{k}")[f"i(vo{k})"].real)
+        minus = _finite("Gm sweep from inn", run.table(f"minus{k}")[f"i(vo{k})"].real)
+        if plus.size != 2 or minus.size != 2:
+            raise BlockError("a Gm sweep of the OTA group has the wrong length")
+        samples.append(OtaSample((plus[1] - plus[0]) / (2 * step), (minus[0] - minus[1]) / (2 * step),
+                                 float(_finite("rest current", rest[f"i(vo{k})"].real)[0])))
+    return samples
 
 
 # SWITCH, PAD AND MIM
