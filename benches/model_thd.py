@@ -36,7 +36,7 @@ def model_sweep(folder, corner):
     setup = corner_setup(folder / corner, corner)
     parameters = model.characterise(setup, setup.folder / "blocks")
     vc = model.Ladder(parameters).tune().vc
-    at_vc = dataclasses.replace(parameters, ota=blocks.ota_point(setup, setup.folder / "ota_tuned", vc))
+    at_vc = dataclasses.replace(parameters, ota=blocks.ota_point(setup, setup.folder / "ota_tuned", vc, trans=True))
     ladder = model.Ladder(at_vc)
     rows = []
     for amplitude in AMPLITUDES:

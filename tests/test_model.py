@@ -26,7 +26,9 @@ def ideal_ota(gm=GM, cubic=0.0, offset=0.0):
     return blocks.OtaPoint(
         vc=2.0, gm=gm, y=y, y_low=y.copy(), y_cut=admittance(np.zeros((3, 3)), np.diag([SMALL] * 3)),
         offset=offset, swing=swing, transfer=gm * (difference - cubic * difference ** 3) + offset,
-        output=-1e-12 * swing + offset, noise_frequency=np.array([1e3, 1e7]), noise=np.array([1e-12, 1e-12]))
+        output=-1e-12 * swing + offset, noise_frequency=np.array([1e3, 1e7]), noise=np.array([1e-12, 1e-12]),
+        charge_swing=blocks.CHARGE_AXIS, trans_plus=np.zeros((blocks.CHARGE_AXIS.size,) * 2),
+        trans_minus=np.zeros((blocks.CHARGE_AXIS.size,) * 2))
 
 
 def parameters(ota=None, gm_slope=None):
@@ -160,3 +162,19 @@ def test_gm_curve_refuses_outside_its_sweep():
         curve.at(1.3)
     with pytest.raises(blocks.BlockError):
         curve.vc_for(4e-6)
+
+
+def test_trans_capacitance_away_from_rest_distorts():
+    ota = ideal_ota()
+    plus, minus = np.meshgrid(ota.charge_swing, ota.charge_swing, indexing="ij")
+    ota.trans_plus = -100e-15 * (plus - minus)  # the trim's cancellation lost by 100 fF a volt
+    ladder = model.Ladder(parameters(ota))
+    time, vout = ladder.tone(2.0, 0.2, 200e3, 4, points_per_period=128)
+    assert measure.harmonic_distortion(time, vout, 200e3, 2 / 200e3, 2, points=128) > -75
+
+
+def test_tone_needs_the_trans_capacitance_tables():
+    ota = ideal_ota()
+    ota.trans_minus = None
+    with pytest.raises(model.ModelError, match="trans-capacitance"):
+        model.Ladder(parameters(ota)).tone(2.0, 0.2, 200e3, 4)

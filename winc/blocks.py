@@ -14,6 +14,7 @@ GM_DESIGN = 6.2e-6  # A/V, where the admittances and the large-signal transfer a
 PORTS = ("inp", "inn", "out")
 SWING = 0.9  # V about VCM, large-signal transfer
 SWING_STEP = 0.05
+CHARGE_AXIS = np.round(np.linspace(-0.9, 0.9, 13), 9)  # V about VCM
 NOISE_BAND = (1e3, 10e6)
 OTA = "winc_ota_drawn"
 
@@ -116,10 +117,28 @@ class OtaPoint:
     output: np.ndarray      # A out of the output against the output voltage, inputs at VCM
     noise_frequency: np.ndarray
     noise: np.ndarray       # A/sqrt(Hz), output current noise with the output held
+    charge_swing: np.ndarray = None  # V about VCM, axes of the trans-capacitance tables
+    trans_plus: np.ndarray = None  # F, current into the output per dV/dt of inp, [inp, inn], at FREQUENCY
+    trans_minus: np.ndarray = None  # F, the same for inn
 
 
-def ota_point(setup, folder, vc, temp=None):
-    """Admittances at 1 MHz, biased and cut, rest current, large-signal transfer and output noise."""
+def _trans_capacitance(vcm, axis):
+    """Control lines that read the output's trans-capacitance from each input over a grid of input levels."""
+    lines = []
+    for i, plus in enumerate(axis):
+        for j, minus in enumerate(axis):
+            lines += [f"alter vp dc = {vcm + plus:.9g}", f"alter vn dc = {vcm + minus:.9g}"]
+            for port in "pn":
+                lines += [f"alter @v{port}[acmag] = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                          "let trans = -imag(i(vo))", f"echo trans {port} {i} {j} $&trans", f"alter @v{port}[acmag] = 0"]
+    return lines + [f"alter vp dc = {vcm:.9g}", f"alter vn dc = {vcm:.9g}"]
+
+
+def ota_point(setup, folder, vc, temp=None, trans=False):
+    """Admittances at 1 MHz, biased and cut, rest current, large-signal transfer and output noise.
+
+    With trans, also the trans-capacitance tables that the model's tones need, which take 338 AC runs.
+    """
     body = _ota_fixture(setup.vdd, vc) + _temperature(temp)
     vcm = setup.vdd / 2
     low, high = vcm - SWING, vcm + SWING
@@ -133,6 +152,9 @@ def ota_point(setup, folder, vc, temp=None):
                 f"dc vo {low:.9g} {high:.9g} {SWING_STEP:g}", "write output.raw i(vo)",
                 f"noise v(sense) vp dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}", "setplot previous",
                 "write noise.raw onoise_spectrum",
+                # The trim's cancellation of the excess phase holds at rest only, so the OTA's
+                # trans-capacitance moves with the differential input and gives even harmonics.
+                *(_trans_capacitance(vcm, CHARGE_AXIS) if trans else []),
                 # bias cut: the cut OTAs float their outputs during the capacitance monitor
                 "alter ven dc = 0", f"alter venn dc = {setup.vdd:.9g}", "op"]
     for port in ("p", "n", "o"):
@@ -161,6 +183,9 @@ def ota_point(setup, folder, vc, temp=None):
     noise = run.table("noise")
     y = admittance("y")
     centre = axis.size // 2
+    tables = {"p": np.full((CHARGE_AXIS.size,) * 2, np.nan), "n": np.full((CHARGE_AXIS.size,) * 2, np.nan)}
+    for port, i, j, value in re.findall(r"^trans ([pn]) (\d+) (\d+) (\S+)\s*$", run.log, re.MULTILINE):
+        tables[port][int(i), int(j)] = float(value) / OMEGA
     table = transfer.reshape(axis.size, axis.size).T  # ngspice steps the first source fastest
     return OtaPoint(
         vc=vc,
@@ -174,6 +199,9 @@ def ota_point(setup, folder, vc, temp=None):
         output=output,
         noise_frequency=_finite("noise frequency", noise["frequency"].real),
         noise=_finite("noise density", noise["onoise_spectrum"].real),
+        charge_swing=CHARGE_AXIS.copy() if trans else None,
+        trans_plus=_finite("trans-capacitance from inp", tables["p"]) if trans else None,
+        trans_minus=_finite("trans-capacitance from inn", tables["n"]) if trans else None,
     )
 
 

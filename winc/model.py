@@ -291,13 +291,19 @@ class Ladder:
         """VOUT over whole periods of a sine at VIN, each OTA with its measured large-signal transfer.
 
         The transfer was taken at the OTA's characterisation VC and is scaled to vc by the Gm ratio. The
-        OTAs' output rows lose their linear conductances to the transfer, and keep their capacitances.
+        OTAs' output rows lose their linear conductances to the transfer, and their trans-capacitances
+        follow the inputs' levels.
         """
         nodal = self.nodal("normal", vc)
         ota = self.p.ota
+        if ota.trans_plus is None or ota.trans_minus is None:
+            raise ModelError("the OTA was characterised without its trans-capacitance tables, which tones need")
         transfer = RectBivariateSpline(ota.swing, ota.swing, ota.transfer, kx=5, ky=5, s=0)
         output = make_interp_spline(ota.swing, ota.output, k=5)
         rest, output_rest = float(transfer(0.0, 0.0)[0, 0]), float(output(0.0))
+        trans = [RectBivariateSpline(ota.charge_swing, ota.charge_swing, table, kx=3, ky=3, s=0)
+                 for table in (ota.trans_plus, ota.trans_minus)]
+        trans_rest = [float(spline(0.0, 0.0)[0, 0]) for spline in trans]
         factor = self.gm_factor(vc)
 
         linear = nodal.copy()
@@ -306,7 +312,6 @@ class Ladder:
             row_only = np.zeros((3, 3))
             row_only[2, :] = conductance[2, :]
             linear.stamp(nets, -row_only, np.zeros((3, 3)))
-        inverse = np.linalg.inv(linear.c)
         omega = 2 * math.pi * frequency
         plan = [(NODES.index(out), _index(plus), _index(minus), plus == INPUT, minus == INPUT)
                 for plus, minus, out in LADDER.values()]
@@ -315,11 +320,21 @@ class Ladder:
             vin = amplitude * math.sin(omega * time)
             dvin = amplitude * omega * math.cos(omega * time)
             current = -linear.g @ v - linear.g_in * vin - linear.c_in * dvin
+            capacitance = linear.c.copy()
             for out, plus, minus, plus_is_input, minus_is_input in plan:
                 vp = vin if plus_is_input else (v[plus] if plus is not None else 0.0)
                 vn = vin if minus_is_input else (v[minus] if minus is not None else 0.0)
                 current[out] += factor * (transfer(vp, vn)[0, 0] - rest) + output(v[out]) - output_rest
-            return inverse @ current
+
+                # trans-capacitance away from rest
+                for spline, at_rest, node, is_input in zip(trans, trans_rest, (plus, minus),
+                                                           (plus_is_input, minus_is_input)):
+                    change = spline(vp, vn)[0, 0] - at_rest
+                    if is_input:
+                        current[out] -= change * dvin
+                    elif node is not None:
+                        capacitance[out, node] += change
+            return np.linalg.solve(capacitance, current)
 
         stop = periods / frequency
         times = np.linspace(0.0, stop, int(periods * points_per_period) + 1)
