@@ -148,3 +148,8 @@ Operating point of an OTA mismatch sample
 -----------------------------------------
 
 In the first ``make mc`` the block bench of mismatch sample 12 failed its operating point: gmin and source stepping both failed and ngspice fell back to a transient operating point, which the runner refuses. Fix: the mismatch deck of the OTA uses the KLU solver, which found it (scratch run of seed 12). The deck runs no .noise.
+
+Even harmonics missing from the model's tones
+---------------------------------------------
+
+The first ``make thd`` read -62.7 dB on the model at tt and 200 mV peak, where the extracted core reads -54.85 dB (``make thd`` on commit 3870cd8). The third harmonic agreed within 0.1 dB, and the second was 11 dB low on the model. On the extracted core the second harmonic rose from -60.3 dB at 100 kHz to -55.3 dB at 200 kHz and -46.6 dB at 400 kHz (scratch tone runs at tt), so it comes from a capacitive current. AC runs of the drawn OTA at offset inputs showed it: the phase trims cancel the trans-capacitance from each input only at rest, and it moves by about 75 fF a volt of differential input from inp and 120 fF a volt from inn. Fix: the OTA block reads the trans-capacitance from each input over a 13 by 13 grid of input levels, and the model's tones carry it as a capacitance that follows the inputs. The model then reads -57.1 dB of second harmonic at 200 kHz against the core's -55.3 dB (scratch run at tt), and ``make thd`` reads -56.5 dB of THD against -54.85 dB. The grid takes 338 AC runs, so only ``make thd`` asks for it, and the model bench, which needs no tone, does not.
