@@ -47,18 +47,6 @@ def block_samples(folder, count, vc, arrays, jobs):
         return list(pool.map(one, range(1, count + 1)))
 
 
-def shared_and_own(rows):
-    """Mean, shared and own covariance of [sample, OTA, figure] rows: the bias moves all five OTAs of a part."""
-    samples, count, _ = rows.shape
-    means = rows.mean(axis=1)
-    residuals = rows - means[:, None, :]
-    own = np.einsum("ski,skj->ij", residuals, residuals) / (samples * (count - 1))
-    shared = np.cov(means, rowvar=False) - own / count
-    values, vectors = np.linalg.eigh(shared)
-    shared = vectors @ np.diag(np.clip(values, 0.0, None)) @ vectors.T
-    return means.mean(axis=0), shared, own
-
-
 def main():
     args = arguments()
     folder = Path(args.folder).resolve()
@@ -87,7 +75,7 @@ def main():
             for index, ota in enumerate(group, 1):
                 writer.writerow([seed, index, f"{ota[0]:.6f}", f"{ota[1]:.6f}", f"{ota[2] * 1e9:.4f}",
                                  *[f"{value:.6f}" for value in capacitors]])
-    ota_mean, ota_shared, ota_own = shared_and_own(ota_rows)
+    ota_mean, ota_shared, ota_own = model.shared_and_own(ota_rows)
     capacitor_sigma = capacitor_rows.std(axis=0, ddof=1)
 
     # MODEL SAMPLES

@@ -178,3 +178,23 @@ def test_tone_needs_the_trans_capacitance_tables():
     ota.trans_minus = None
     with pytest.raises(model.ModelError, match="trans-capacitance"):
         model.Ladder(parameters(ota)).tone(2.0, 0.2, 200e3, 4)
+
+
+# MISMATCH FROM OTA GROUPS
+
+def test_shared_and_own_parts_are_recovered():
+    generator = np.random.default_rng(1)
+    shared = generator.normal(0.0, [3.0, 0.5], size=(4000, 1, 2))
+    own = generator.normal(0.0, [1.0, 2.0], size=(4000, 5, 2))
+    mean, shared_covariance, own_covariance = model.shared_and_own(10.0 + shared + own)
+    assert mean == pytest.approx([10.0, 10.0], abs=0.1)
+    # the small shared part sits under an own part four times its size, so its estimate is the looser
+    assert np.sqrt(np.diag(shared_covariance)) == pytest.approx([3.0, 0.5], rel=0.15)
+    assert np.sqrt(np.diag(own_covariance)) == pytest.approx([1.0, 2.0], rel=0.03)
+
+
+def test_shared_and_own_needs_groups():
+    with pytest.raises(model.ModelError):
+        model.shared_and_own(np.zeros((2, 5, 3)))
+    with pytest.raises(model.ModelError):
+        model.shared_and_own(np.zeros((10, 1, 3)))

@@ -348,6 +348,28 @@ class Ladder:
         return solution.t, solution.y[NODES.index("n3")]
 
 
+# MISMATCH
+
+def shared_and_own(rows):
+    """Mean, shared and own covariance of [sample, OTA, figure] rows of OTA groups on one bias each.
+
+    The bias moves every OTA of a group together. The own covariance comes from each OTA's departure
+    from its group's mean, and the shared one from the spread of the group means less the own part
+    that those means still carry.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 3 or rows.shape[0] < 3 or rows.shape[1] < 2:
+        raise ModelError("mismatch rows need at least three groups of at least two OTAs")
+    samples, count, _ = rows.shape
+    means = rows.mean(axis=1)
+    residuals = rows - means[:, None, :]
+    own = np.einsum("ski,skj->ij", residuals, residuals) / (samples * (count - 1))
+    shared = np.cov(means, rowvar=False) - own / count
+    values, vectors = np.linalg.eigh(shared)
+    shared = vectors @ np.diag(np.clip(values, 0.0, None)) @ vectors.T
+    return means.mean(axis=0), shared, own
+
+
 # PARAMETERS FROM THE BLOCK BENCHES
 
 def characterise(setup, folder, temp=None):
