@@ -8,7 +8,7 @@ CORNER   ?= tt
 PYTHON   ?= python3
 export TMPDIR ?= /tmp
 
-BENCHES := ota ota_headroom lshift supply system tuned offset nodes
+BENCHES := ota ota_headroom lshift supply system tuned offset nodes model
 
 .PHONY: all build deps layout test tune plots signoff lock clean offset-200 mc thd $(BENCHES)
 

@@ -332,7 +332,7 @@ Regenerating the tables and curves
 After ``make signoff`` and the three long records (``make mc``, ``make thd`` and
 ``make offset-200``), the table and the corner curves are written again by::
 
-    python3 doc/electrical.py build/signoff/winc build/signoff/winc_core
+    python3 doc/electrical.py build/signoff/winc build/signoff/winc_core --label ".ci/run over COMMIT"
     python3 doc/plot_corners.py build/signoff/winc
 
 Both scripts stop with an error on a missing corner, file or row. A long record that has not been

@@ -82,6 +82,14 @@ The procedure is winc/tester.py.
 
 The Gm reading passes through the pad cell's series resistor, which makes it about 0.9 % low. That is inside the tuning share of the edge budget and is not corrected.
 
+## State-space model
+
+winc/model.py writes the ladder as nodal equations, C dV/dt = -G V - B Vin, and fills them from block benches at the corner in hand (winc/blocks.py): the drawn OTA's admittance, Gm against VC, rest current, large-signal transfer, trans-capacitance and output noise on its real bias, the switch and the pad as 2-ports, the MIM units, and the extraction's wiring less the drawn OTA's own. The tester procedure runs on the model with the tester's own code. The model bench tunes the model and, on its own, the extracted core at each corner and compares their passband edges, and it holds the 27 C setting over temperature for the stretch row. The long records on the model (`make mc`, `make thd`) and the 200-sample offset run on the transistors (`make offset-200`) are in doc/records.rst, and doc/datasheet.rst is the datasheet.
+
+## Control logic
+
+winc_ctrl (rtl/winc_ctrl.sv) has a self-checking testbench against its own reference model of the mode sequence (benches/ctrl_bench.sv), a reset test with every input unknown (benches/ctrl_reset.sv), and one script that takes it through the kit's stock OpenROAD flow at the slow and fast Liberty corners with a 5 % derate and the 50 MHz clock (flow/ctrl_flow.py). The whole-circuit bench simulates the synthesised netlist in ngspice with the core.
+
 ## Set-up and use
 
 On a fresh machine with the tools below, two commands do all the set-up (Python packages, synthesis of the mode logic) and run the design:
@@ -91,9 +99,9 @@ make tune    # tunes the filter at typical with the tester procedure and prints 
 make test    # pytest cases of the tester procedure and the measurements
 ```
 
-`make layout` draws the core into build/layout/winc_core.gds (the build target does it too). `make ota`, `make ota_headroom`, `make lshift`, `make supply`, `make system`, `make tuned`, `make nodes` and `make offset` run one bench at `CORNER=tt` (or any corner of signoff/winc.limits.toml), `make plots` redraws the response plot from the tuned bench, `make crossings` runs the shortest benches at the crossings of the specification's ranges (doc/crossings.rst), and `make signoff` runs the whole sign-off of both configurations.
+`make layout` draws the core into build/layout/winc_core.gds (the build target does it too). `make model`, `make ctrl_bench`, `make ctrl_reset` and `make ctrl_flow` run those benches through signoff, and `make mc`, `make thd` and `make offset-200` make the long records (about 10, 10 and 75 minutes on 4 cores). `make ota`, `make ota_headroom`, `make lshift`, `make supply`, `make system`, `make tuned`, `make nodes` and `make offset` run one bench at `CORNER=tt` (or any corner of signoff/winc.limits.toml), `make plots` redraws the response plot from the tuned bench, `make crossings` runs the shortest benches at the crossings of the specification's ranges (doc/crossings.rst), and `make signoff` runs the whole sign-off of both configurations.
 
-Required tools: `signoff`, ngspice 45, KLayout 0.30 (its Python module as well), Magic and Netgen (which signoff runs for lvs and extraction), Yosys (with read_slang), Icarus Verilog, python3 3.11 and the IHP SG13G2 kit under `PDK_ROOT`. numpy, scipy, pytest and matplotlib come from PyPI through the Makefile.
+Required tools: `signoff`, ngspice 45, KLayout 0.30 (its Python module as well), Magic and Netgen (which signoff runs for lvs and extraction), Yosys (with read_slang), Icarus Verilog, OpenROAD with the stock OpenROAD flow under `FLOW_HOME` (default /opt/orfs/flow), python3 3.11 and the IHP SG13G2 kit under `PDK_ROOT`. numpy, scipy, pytest and matplotlib come from PyPI through the Makefile.
 
 Sign-off is `signoff run signoff/winc.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending with its reason.
 
@@ -104,9 +112,9 @@ Sign-off is `signoff run signoff/winc.toml`. Only a last line of `SIGNOFF PASS` 
 | circuits/ | One subcircuit a file, hand-written SPICE |
 | layout/ | klayout.db script of the core (winc_core.py, core.py), one module a block, and the own rule measurements (rules.py) |
 | rtl/ | winc_ctrl.sv, the mode logic |
-| flow/ | Yosys synthesis of winc_ctrl and its SPICE netlister |
-| benches/ | ngspice decks and the command benches' drivers |
-| winc/ | Python: ngspice runner, tester procedure, measurements |
+| flow/ | Yosys synthesis of winc_ctrl and its SPICE netlister, and the OpenROAD flow script of winc_ctrl with its configuration and constraints |
+| benches/ | ngspice decks, the command benches' drivers, the logic's testbenches and the long records' scripts |
+| winc/ | Python: ngspice runner, tester procedure, measurements, block benches and the state-space model |
 | signoff/ | winc.toml, the locked limits, pending |
 | tests/ | pytest, with cases/ and faults/ |
-| doc/ | design review, failure notes, layout, crossings, plots |
+| doc/ | datasheet, long records, design review, failure notes, layout, crossings, plots and their scripts |
