@@ -13,7 +13,7 @@ Model Monte Carlo
 
 The bias moves the five OTAs of a part together, so the OTA figures are split into a part shared by the five OTAs of a sample and a part of each OTA's own, and the model draws the two apart (numpy seed 20261225).
 
-Run: ``make mc`` on commit 71cc891. Block figures of that run:
+Run: ``make mc`` on commit 71cc891, and again on commit 694e3fe, which printed the same figures and drew the same histograms, byte for byte. Block figures of that run:
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ The node arrays vary by 0.032 % (N1), 0.039 % (N2) and 0.034 % (N3). Every one o
      - -9.7 mV
      - 37.1 mV
 
-The mean less and plus three sigma of the offset is -18.4 to +39.6 mV. The transistors give -25.0 to +44.1 mV over their 30 samples in CI (.ci/run over 6fb4ade), so the model's sigma is about 15 % lower. The first cut of this record drew each OTA on its own, from one OTA per bias, and its offset sigma came out at half the transistors' (5.8 mV), because a mismatch in the bias moves the five OTAs of a part together.
+The mean less and plus three sigma of the offset is -18.4 to +39.6 mV. The transistors give -31.2 to +44.8 mV over the 200 samples of ``make offset-200`` (section Offset over 200 samples on the transistors below), with a sigma of 12.7 mV, so the model's offset sigma is about 24 % lower than the transistors'. The model's offset comes only from the OTAs' rest currents and Gm drawn from the two block benches above; where the rest of the transistors' spread comes from has not been looked into. The first cut of this record drew each OTA on its own, from one OTA per bias, and its offset sigma came out at half the transistors' (5.8 mV), because a mismatch in the bias moves the five OTAs of a part together.
 
 .. figure:: mc_histograms.png
 
@@ -84,7 +84,7 @@ THD against amplitude
 
 ``make thd`` tunes the model by the tester procedure at tt, ss and ff, takes the OTA's large-signal transfer and its trans-capacitance tables again at the tuned VC, and runs a 200 kHz tone about VCM at 11 amplitudes from 10 mV to 0.8 V peak. The extracted core is tuned by the same procedure at tt and run at three amplitudes. THD is taken over four periods after two, up to the 20th harmonic.
 
-Run: ``make thd`` on commit e974bd9. Every point ran.
+Run: ``make thd`` on commit e974bd9, and again on commit 694e3fe, which printed the same THD at every point. Every point ran.
 
 .. list-table:: THD at 200 kHz (dB)
    :header-rows: 1
@@ -155,3 +155,53 @@ The specification's THD row is at 200 mV peak, where the model reads -54.1 to -5
 .. figure:: thd.png
 
    THD against amplitude on the model at three corners and on the extracted core at tt (``make thd`` on commit e974bd9).
+
+Offset over 200 samples on the transistors
+------------------------------------------
+
+``make offset-200`` runs the offset bench of signoff/winc.toml at tt over 200 mismatch samples of the kit's mismatch models, through ``signoff sim`` with its fixed seeds: each sample is tuned by the tester procedure on its own transistors, and its output offset, passband edge, ripple and DC gain are read as in CI, where the same bench runs 30 samples. benches/offset_record.py then reads every sample's printed figures and counts the samples that printed none as failed.
+
+Run: ``make offset-200 JOBS=6`` on commit 694e3fe, 49 minutes on 8 cores shared with ``make mc`` and ``make thd`` for the first 20 of them. All 200 samples tuned and simulated, none failed, and all 200 meet every limit below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+   * - Tuned VC
+     -
+     - 1.818 V
+     - 7.8 mV
+     - 1.794 V
+     - 1.842 V
+   * - Passband edge
+     - 0.95 to 1.05 MHz
+     - 1.004 MHz
+     - 7.3 kHz
+     - 0.984 MHz
+     - 1.023 MHz
+   * - Ripple
+     - at most 1.3 dB
+     - 1.001 dB
+     - 0.003 dB
+     - 1.000 dB
+     - 1.024 dB
+   * - DC gain
+     - -6.0 +- 0.5 dB
+     - -6.271 dB
+     - 0.043 dB
+     - -6.377 dB
+     - -6.158 dB
+   * - Output offset
+     - +-75 mV, mean +- 3 sigma
+     - 6.8 mV
+     - 12.7 mV
+     - -25.0 mV
+     - 38.0 mV
+
+The mean less and plus three sigma of the offset is -31.2 to +44.8 mV, inside the specification's +-75 mV with 30 mV to spare at the upper end; signoff's output_offset row over these 200 samples reads 44.8 mV, met. The 30 samples of CI (.ci/run over 6fb4ade) gave -25.0 to +44.1 mV.
+
