@@ -17,7 +17,7 @@ VIN ─►[OTA1]─o──┬── N1 ─►[OTA2]──┬── N2 ─►[OTA
 
 The core is drawn (doc/layout.rst) and every bench that places it simulates Magic's extraction of the drawn core, with wiring capacitance. The OTA's own bench simulates the drawn OTA alone (cell winc_ota_drawn), except its headroom, which is read on the schematic OTA (bench ota_headroom) because the extracted devices lose their names. The level shifter bench and the bias in the OTA bench are schematic. signoff labels every row of the kind-models configuration "on the schematic" in its table, including those whose netlist is the extraction.
 
-The figures below are from one run of .ci/run in a clean clone of commit 6fb4ade, on 8 cores: `signoff run signoff/winc_core.toml` (SIGNOFF PASS) and `signoff run signoff/winc.toml` over the five corners of signoff/winc.limits.toml (tt; ss at -20 C and 3.0 V; ff at 85 C and 3.6 V; ss_hot at 85 C and 3.0 V; ff_cold at -20 C and 3.6 V). The whole of .ci/run took 1660 s. The whole-circuit checks (power-up and mode sequence) failed none at any corner, and all 30 mismatch samples of the offset bench tuned and simulated.
+The figures below are from one run of .ci/run in a clean clone of commit 0ef5d1c, on 8 cores: `signoff run signoff/winc_core.toml` (SIGNOFF PASS) and `signoff run signoff/winc.toml` (SIGNOFF OPEN, the two OTA rows of signoff/pending failing) over the five corners of signoff/winc.limits.toml (tt; ss at -20 C and 3.0 V; ff at 85 C and 3.6 V; ss_hot at 85 C and 3.0 V; ff_cold at -20 C and 3.6 V). The whole of .ci/run took 1735 s. The row of 200 offset samples is from `make offset-200` on commit 694e3fe, outside CI (doc/records.rst). The datasheet's electrical table (doc/datasheet.rst) is generated from the same run and records. The whole-circuit checks (power-up and mode sequence) failed none at any corner, and all 30 mismatch samples of the offset bench tuned and simulated.
 
 | Figure | Limit | tt | Worst over the corners | Corner |
 |---|---|---|---|---|
@@ -31,6 +31,7 @@ The figures below are from one run of .ci/run in a clean clone of commit 6fb4ade
 | Output noise, 1 kHz to 1 MHz (stretch, estimate from .noise) | at most 400 uVrms | 504 uVrms | 437 to 581 uVrms, unmet | ss, ff |
 | Supply current, normal mode | at most 0.45 mA | 0.210 mA | held at tt only | |
 | Output offset, mean +- 3 sigma, 30 tuned samples | +- 75 mV | -25.0 to +44.1 mV | | tt |
+| Output offset, mean +- 3 sigma, 200 tuned samples (`make offset-200`) | +- 75 mV | -31.2 to +44.8 mV | | tt |
 | Edge / ripple / DC gain of each tuned sample | as above | 0.990 to 1.022 MHz / at most 1.012 dB / -6.35 to -6.22 dB | | tt |
 | Core DC gain, core alone (winc_core.toml) | -6.0 +- 0.5 dB | -6.27 dB | -6.34 to -6.24 dB | ss, ff |
 | Highest Gm of the sweep over the target | at least 1.10 | 1.79 | 1.12 | ss_hot |
@@ -42,8 +43,12 @@ The figures below are from one run of .ci/run in a clean clone of commit 6fb4ade
 | Whole-circuit checks, power-up and mode sequence | 0 failed | 0 | 0 at every corner | |
 | LU.b, worst N+ to substrate tie (own script) | at most 20 um | 13.7 um | drawn layout | |
 | Wide-metal spacing violations (own script) | 0 | 0 | drawn layout | |
+| Model against extracted core, passband edge after tuning | at most 3 % | 0.45 % | 1.43 % | ff |
+| Model, tuned at 27 C, worst edge shift from -20 to 85 C (stretch) | at most 15 % | 19.4 % | 17.0 to 21.7 %, unmet | ff, ss |
+| Control logic: bench errors, unknown outputs after reset, routing violations | 0 | | 0, 0, 0 | one run, no corner |
+| Control logic: worst slack at 50 MHz with a 5 % derate, slow / fast Liberty corner | at least 0 ns | | 0.291 / 0.123 ns | one routed run |
 
-The drawn core passes the kit's DRC deck with no error and matches its schematic in lvs (315 devices and 12 ports). The planted layout fault (a via dropped on OTA3's vbnc line) is caught by lvs, and the planted circuit fault in the level shifter by its bench. The typical part tuned to VC = 1.818 V from C1 = 2.007 pF, read as C(10) - C(11) against a pad and channel of 20.29 pF. The crossings of the specification's ranges, run outside CI, are in doc/crossings.rst. Rows not met, and parts not built yet, stand in signoff/pending with their reasons.
+The drawn core passes the kit's DRC deck with no error and matches its schematic in lvs (315 devices and 12 ports). The four planted faults are caught in the same run: the layout fault (a via dropped on OTA3's vbnc line) by lvs, the circuit fault in the level shifter by its bench (2 checks failed at each corner), a slip of the OTA's triode length by the row ota_gm_tt (7.03 uA/V against 5.9 to 6.5), and a one-cycle break-before-make in winc_ctrl by ctrl_bench (1969 errors). The typical part tuned to VC = 1.818 V from C1 = 2.007 pF, read as C(10) - C(11) against a pad and channel of 20.29 pF. The crossings of the specification's ranges, run outside CI, are in doc/crossings.rst. Rows not met, and parts not built yet, stand in signoff/pending with their reasons.
 
 ![Tuned response at tt](doc/response_tt.png)
 
