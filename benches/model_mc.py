@@ -10,9 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from winc import blocks, model, ngspice, tester  # noqa: E402
+from winc import blocks, model, ngspice, records, tester  # noqa: E402
 
-LIMITS = {"edge_mhz": (0.95, 1.05), "ripple_db": (None, 1.3), "dc_gain_db": (-6.5, -5.5), "vos_mv": (-75.0, 75.0)}
 FIGURES = ("vc_v", "c1_pf", "edge_mhz", "ripple_db", "dc_gain_db", "vos_mv")
 NODES = ("n1", "n2", "n3")
 CORE_NODE = {"n1": "n1", "n2": "n2", "vout": "n3"}
@@ -117,23 +116,14 @@ def main():
     print(f"model samples asked {args.samples}, tuned {len(rows)}, failed {len(failed)}")
     for sample, reason in failed:
         print(f"  sample {sample}: {reason}")
+    if not rows:
+        return 1
+    limits = records.limits()
     passing = np.ones(len(rows), bool)
     for name in FIGURES:
-        values = np.array([row[name] for row in rows])
-        line = (f"{name}: mean {values.mean():.4g}, sigma {values.std(ddof=1):.4g}, "
-                f"least {values.min():.4g}, greatest {values.max():.4g}")
-        if name in LIMITS:
-            low, high = LIMITS[name]
-            inside = np.ones(values.size, bool)
-            if low is not None:
-                inside &= values >= low
-            if high is not None:
-                inside &= values <= high
+        line, inside = records.summary(name, [row[name] for row in rows], args.samples, limits.get(name))
+        if inside is not None:
             passing &= inside
-            line += f", inside the limit {np.count_nonzero(inside)} of {args.samples}"
-        if name == "vos_mv":
-            line += f", mean - 3 sigma {values.mean() - 3 * values.std(ddof=1):.4g}, " \
-                    f"mean + 3 sigma {values.mean() + 3 * values.std(ddof=1):.4g}"
         print(line)
     print(f"yield {np.count_nonzero(passing)} of {args.samples} (every limit above, failed tunings counted as losses)")
     return 1 if failed else 0

@@ -5,11 +5,12 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from winc import records  # noqa: E402
 
 FIGURES = ("vos_mv", "vc_v", "edge_mhz", "ripple_db", "dc_gain_db")
 LINE = re.compile(r"^(\w+) = (\S+)$")
-LIMITS = {"vos_mv": (-75.0, 75.0), "edge_mhz": (0.95, 1.05), "ripple_db": (None, 1.3), "dc_gain_db": (-6.5, -5.5)}
 
 
 def arguments():
@@ -54,20 +55,9 @@ def main():
           + (f" ({', '.join(map(str, failed))})" if failed else ""))
     if not rows:
         return 1
+    limits = records.limits()
     for name in FIGURES:
-        values = np.array([row[name] for row in rows])
-        mean, sigma = values.mean(), values.std(ddof=1) if values.size > 1 else 0.0
-        text = f"{name}: mean {mean:.4g}, sigma {sigma:.4g}, least {values.min():.4g}, greatest {values.max():.4g}"
-        if name == "vos_mv":
-            text += f", mean - 3 sigma {mean - 3 * sigma:.4g}, mean + 3 sigma {mean + 3 * sigma:.4g}"
-        if name in LIMITS:
-            low, high = LIMITS[name]
-            inside = np.ones(values.size, bool)
-            if low is not None:
-                inside &= values >= low
-            if high is not None:
-                inside &= values <= high
-            text += f", inside the limit {np.count_nonzero(inside)} of {args.samples}"
+        text, _ = records.summary(name, [row[name] for row in rows], args.samples, limits.get(name))
         print(text)
     return 1 if failed else 0
 

@@ -31,3 +31,18 @@ def test_sample_is_read(tmp_path):
 ])
 def test_failed_sample_is_none(tmp_path, text):
     assert offset_record.read_sample(sample(tmp_path, text)) is None
+
+
+def test_limits_come_from_the_locked_file():
+    from winc import records
+    assert records.limits() == {"edge_mhz": (0.95, 1.05), "ripple_db": (None, 1.3),
+                                "dc_gain_db": (-6.5, -5.5), "vos_mv": (-75, 75)}
+
+
+def test_summary_counts_inside_against_samples_asked():
+    from winc import records
+    text, inside = records.summary("ripple_db", [1.0, 1.2, 1.4], 4, (None, 1.3))
+    assert list(inside) == [True, True, False]
+    assert text.endswith("inside the limit 2 of 4")
+    text, inside = records.summary("vc_v", [1.8], 1)
+    assert inside is None and "sigma nan" in text

@@ -134,6 +134,17 @@ def _trans_capacitance(vcm, axis):
     return lines + [f"alter vp dc = {vcm:.9g}", f"alter vn dc = {vcm:.9g}"]
 
 
+def _admittance_runs(prefix, ports):
+    """Control lines that drive each port alone with a unit AC source at FREQUENCY and write the currents of all
+    the ports to PREFIX_PORT.raw, one column of the admittance each."""
+    currents = " ".join(f"i(v{port})" for port in ports)
+    lines = []
+    for port in ports:
+        lines += [f"alter @v{port}[acmag] = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                  f"write {prefix}_{port}.raw {currents}", f"alter @v{port}[acmag] = 0"]
+    return lines
+
+
 def ota_point(setup, folder, vc, temp=None, trans=False):
     """Admittances at 1 MHz, biased and cut, rest current, large-signal transfer and output noise.
 
@@ -157,9 +168,7 @@ def ota_point(setup, folder, vc, temp=None, trans=False):
                 *(_trans_capacitance(vcm, CHARGE_AXIS) if trans else []),
                 # bias cut: the cut OTAs float their outputs during the capacitance monitor
                 "alter ven dc = 0", f"alter venn dc = {setup.vdd:.9g}", "op"]
-    for port in ("p", "n", "o"):
-        control += [f"alter @v{port}[acmag] = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                    f"write cut_{port}.raw i(vp) i(vn) i(vo)", f"alter @v{port}[acmag] = 0"]
+    control += _admittance_runs("cut", "pno")
     outputs = ["rest", "transfer", "output", "noise"] + [f"{kind}_{port}" for kind in ("y", "low", "cut")
                                                          for port in "pno"]
     run = ngspice.run(ngspice.deck(setup, "winc OTA block: admittance, transfer and noise", body, "\n".join(control)),
@@ -278,9 +287,7 @@ def switch(setup, folder, temp=None):
     for state in ("on", "off"):
         if state == "off":
             control += ["alter von dc = 0", f"alter voff dc = {setup.vdd:.9g}", "op"]
-        for port in "ab":
-            control += [f"alter @v{port}[acmag] = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                        f"write {state}_{port}.raw i(va) i(vb)", f"alter @v{port}[acmag] = 0"]
+        control += _admittance_runs(state, "ab")
     run = ngspice.run(ngspice.deck(setup, "winc switch block", body, "\n".join(control)), folder,
                       [f"{state}_{port}" for state in ("on", "off") for port in "ab"])
     return _two_port(run, "on", "ab"), _two_port(run, "off", "ab")
@@ -298,10 +305,7 @@ def pad(setup, folder, temp=None):
         f"vb pad 0 dc {vcm:.9g} ac 0",
         "xpad 0 vddl 0 vdd pad padres sg13g2_IOPadAnalog",
     ]) + "\n" + _temperature(temp)
-    control = ["op"]
-    for port in "ab":
-        control += [f"alter @v{port}[acmag] = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                    f"write pad_{port}.raw i(va) i(vb)", f"alter @v{port}[acmag] = 0"]
+    control = ["op"] + _admittance_runs("pad", "ab")
     run = ngspice.run(ngspice.deck(setup, "winc pad block", body, "\n".join(control)), folder,
                       ["pad_a", "pad_b"])
     return _two_port(run, "pad", "ab")

@@ -119,7 +119,7 @@ Sign-off is `signoff run signoff/winc.toml`. Only a last line of `SIGNOFF PASS` 
 | rtl/ | winc_ctrl.sv, the mode logic |
 | flow/ | Yosys synthesis of winc_ctrl and its SPICE netlister, and the OpenROAD flow script of winc_ctrl with its configuration and constraints |
 | benches/ | ngspice decks, the command benches' drivers, the logic's testbenches and the long records' scripts |
-| winc/ | Python: ngspice runner, tester procedure, measurements, block benches and the state-space model |
+| winc/ | Python: ngspice runner, tester procedure, measurements, block benches, the state-space model and the summaries of the many-sample records |
 | signoff/ | winc.toml, the locked limits, pending |
 | tests/ | pytest, with cases/ and faults/ |
 | doc/ | datasheet, long records, design review, failure notes, layout, crossings, plots and their scripts |
