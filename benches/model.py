@@ -53,8 +53,10 @@ def main():
         edge, ripple, gain = ladder.passband(tuning.vc)
 
         # THE EXTRACTED CORE, TUNED AND MEASURED ON ITS OWN
-        core_tuning = tester.tune(setup, folder / "core_tune")
-        core_edge, core_ripple, core_gain = measure.passband(setup, folder / "core_passband", core_tuning.vc)
+        # The tester starts its Gm search from the model's VC, as a tester with the model would.
+        core_tuning = tester.tune(setup, folder / "core_tune", estimate=tuning.vc)
+        core_edge, core_ripple, core_gain = measure.passband(setup, folder / "core_passband", core_tuning.vc,
+                                                             core_tuning.start)
 
         # MODEL TUNED AT 27 C, THEN HELD AT THAT VC OVER TEMPERATURE
         edges = {}

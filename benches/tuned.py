@@ -24,7 +24,7 @@ def main():
     started = time.monotonic()
     try:
         tuning = tester.tune(setup, setup.folder / "tune", descending=args.descending)
-        figures = measure.characterise(setup, setup.folder / "measure", tuning.vc)
+        figures = measure.characterise(setup, setup.folder / "measure", tuning.vc, tuning.start)
     except Exception:
         log.write_text(traceback.format_exc())
         sys.stderr.write(traceback.format_exc())
@@ -36,6 +36,8 @@ def main():
         "cpad_pf": tuning.c_reference * 1e12,
         "gm_target_uav": tuning.target * 1e6,
         "gm_points": int(tuning.grid.size),
+        # grid points read by the coarse and fine passes of the search
+        "gm_readings": int(tuning.points.size),
         # highest Gm of the sweep over the target: the tuning range left at this corner
         "gm_range": float(max(tuning.gm) / tuning.target),
         "edge_mhz": figures.edge / 1e6,

@@ -157,11 +157,23 @@ constants. The tester channel on TGM can force a voltage through a switch and fo
    channel. C1 = C(10) - C(11), so the pad and the tester's own capacitance drop out.
 3. **Target.** Gm target = 2π × 1 MHz × C1 / 2.024, where 2.024 is the normalised C1 of the 1.0 dB
    ladder.
-4. **Gm monitor (TEST = 01).** The channel holds TGM at VCM. VC steps over a grid from 1.0 V to
-   VDD - 0.2 V in 0.1 V steps, in either order. After each VC step the tester waits 10 C1/Gm at the
-   target, which is 3.22 us whatever C1 is. VIN then steps to VCM + 50 mV for 1 us and to
-   VCM - 50 mV for 1 us, and I(TGM) is averaged over the second half of each step. The reading is
+4. **Gm monitor (TEST = 01).** The channel holds TGM at VCM. VC takes points of a grid from 1.0 V
+   to VDD - 0.2 V in 0.1 V steps. After each VC step the tester waits 10 C1/Gm at the target,
+   which is 3.22 us whatever C1 is. VIN then steps to VCM + 50 mV for 1 us and to VCM - 50 mV for
+   1 us, and I(TGM) is averaged over the second half of each step. The reading is
    Gm = (I+ - I-) / 100 mV, with I(TGM) taken as the current out of the pad into the tester.
+   The grid is searched in passes, each one sweep:
+
+   - a coarse pass over every fourth grid point from the bottom and the top point, in either
+     order, which gives a first estimate of VC by the rule of step 5;
+   - a fine pass over the two neighbouring grid points around that estimate;
+   - where those two do not bracket the target, one more point outwards, one pass each, until two
+     neighbouring points do.
+
+   Where Gm rises with VC, the bracket is therefore the one that a reading at every grid point
+   would give. At 3.3 V the typical part takes two sweeps over 8 of the 22 points (``signoff sim``
+   of bench tuned at tt). A tester that knows where the parts of a lot tune, for example from the
+   typical part, can take that VC as the estimate and leave out the coarse pass.
 5. **Tuned VC.** Readings under 10 % of the target are dropped, so the grid may start below
    turn-on. VC is interpolated linearly between the two neighbouring grid points whose readings
    bracket the target. The procedure stops with an error, and never clamps, in these cases:
@@ -173,8 +185,9 @@ constants. The tester channel on TGM can force a voltage through a switch and fo
 
 6. **Normal mode (TEST = 00)** at the tuned VC.
 
-Each VC point takes 5.22 us, so the Gm sweep takes about 100 us at VDD = 3.0 V (19 points),
-115 us at 3.3 V (22 points) and 130 us at 3.6 V (25 points). Our benches take a 20 pF tester
+Each VC point takes 5.22 us. The coarse pass reads 6 points at VDD = 3.0 V (19 grid points) and 7 at
+3.3 V (22) and at 3.6 V (25), and the fine pass 2 more, so the search takes about 45 to 50 us
+where a reading at every grid point would take 100 to 130 us. Our benches take a 20 pF tester
 channel, on which the 220 mV ramp takes about 5 us, and record 8 us of it after the release. The
 8 us record holds the ramp for up to about 36 pF at TGM, so a tester with a larger channel must
 record longer.

@@ -71,7 +71,7 @@ The plan was reviewed before circuit work against the specification alone, by wo
 Review of the first landing
 ---------------------------
 
-A review of the first landing found the six cases below, each in a run of that landing. They were fixed before the core was drawn, except where the row says otherwise, and the figures in the last column come from the extracted core unless the bench is ota_headroom.
+A review of the first landing found the first six cases below, each in a run of that landing, and a CI run of a later commit found the seventh. They were fixed before the core was drawn, except where the row says otherwise, and the figures in the last column come from the extracted core unless the bench is ota_headroom.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,8 @@ A review of the first landing found the six cases below, each in a run of that l
      - minor
      - They are sunk at the DC level of the device's own Ig input, and held quiet in AC.
      - bench ota
+   * - 7
+     - CI's run of commit fe61b61 ended in SIGNOFF FAIL: the system bench did not finish within signoff's 30-minute time-out at four corners, and the whole of .ci/run took about 320 CPU-minutes, close to three hours on a machine with two cores (doc/failures.rst, section CI over its time-out in the whole-circuit bench).
+     - major
+     - The system bench clocks the logic in short bursts, in three ngspice runs (power-up, mode sequence, and the tones at the 10 ns step); the tester procedure reads Gm over a coarse and a fine pass instead of the whole grid and starts its runs from one operating point; each offset sample runs one deck after its tuning. Every row, corner, sample count and check is kept.
+     - The CPU time and each configuration's wall time that .ci/run prints, recorded in README from the final run; the figures before and after in doc/records.rst

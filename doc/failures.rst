@@ -153,3 +153,29 @@ Even harmonics missing from the model's tones
 ---------------------------------------------
 
 The first ``make thd`` read -62.7 dB on the model at tt and 200 mV peak, where the extracted core reads -54.85 dB (``make thd`` on commit 3870cd8). The third harmonic agreed within 0.1 dB, and the second was 11 dB low on the model. On the extracted core the second harmonic rose from -60.3 dB at 100 kHz to -55.3 dB at 200 kHz and -46.6 dB at 400 kHz (scratch tone runs at tt), so it comes from a capacitive current. AC runs of the drawn OTA at offset inputs showed it: the phase trims cancel the trans-capacitance from each input only at rest, and it moves by about 75 fF a volt of differential input from inp and 120 fF a volt from inn. Fix: the OTA block reads the trans-capacitance from each input over a 13 by 13 grid of input levels, and the model's tones carry it as a capacitance that follows the inputs. The model then reads -57.1 dB of second harmonic at 200 kHz against the core's -55.3 dB (scratch run at tt), and ``make thd`` reads -56.5 dB of THD against -54.85 dB. The grid takes 338 AC runs, so only ``make thd`` asks for it, and the model bench, which needs no tone, does not.
+
+CI over its time-out in the whole-circuit bench
+-----------------------------------------------
+
+A clean clone of commit fe61b61 run as CI runs it ended in SIGNOFF FAIL after 2979 s on 8 cores: the system bench had not finished within signoff's 30-minute time-out at tt, ss, ff and ff_cold, and only ss_hot finished, in 29 minutes. That run's folders put the whole of .ci/run at about 320 CPU-minutes: about 150 in the system bench, 108 in the 30 offset samples, 30 in the tuned bench, 20 in the model bench and 15 in the rest. A machine with two cores would need close to three hours. The causes:
+
+- The system bench ran CLK at 4 MHz from 17 us to 136 us, and every clock edge costs ngspice about 40 time points. At tt it took 40781 time points (``signoff sim`` of bench system at tt on a copy of fe61b61 with the bench's time-out raised to 90 minutes, outside CI). The whole circuit with its logic costs about 13 ms a Newton iteration on this machine, and about 4 iterations a time point.
+- The tester procedure read Gm at every point of its grid, 22 points at 3.3 V, each held for 5.22 us at a 20 ns step, and the tuned, offset and model benches all run it.
+- Each tester deck found its operating point by gmin stepping, 600 to 850 Newton iterations, as many as the transient that follows in a ramp deck.
+- Each offset sample ran the whole characterisation after its tuning, where its rows need only the offset and the passband.
+
+Fix, with every locked row, corner, sample count and check kept:
+
+- The system bench (benches/system.py) runs as three ngspice processes, each with the stimulus of benches/system.sp. The first powers the part up, with steps of up to 30 ns. The second starts from the operating point with every supply up and takes the mode sequence, with steps of up to 30 ns. CLK runs at 4 MHz in bursts of six cycles, one in reset once VDDL is up and one from 100 ns after each TEST change, and is held still in between; the logic applies a change on the fifth rising edge. The mode sequence starts 2 us after reset ends, where it started at 65 us after the power-up and the tones, and the return to normal is read 10 us after TEST returns to 00, where it was read after 20 us, which is the stricter reading of that check. The third process starts like the second and reads the tones at the 10 ns step over one period of 100 kHz, 5 us after they start.
+- The tester procedure reads Gm in a coarse pass over every fourth grid point and the top one, then the two neighbours of the estimate, and steps outwards one point at a time only where those do not bracket the target (``tester.search``, with pytest cases). A tester that knows where the part tunes leaves out the coarse pass: the offset bench starts from the typical part's 1.82 V, and the model bench starts the extracted core from the model's VC. The Gm sweeps step at up to 50 ns instead of 20 ns, which reads Gm about 0.02 % lower, and the ramps at up to 100 ns, with no 2 ns print step.
+- One operating point of each part, found by gmin stepping, starts its later runs as .nodeset lines, which do not move it.
+- Each offset sample runs one deck after its tuning, for its offset and its passband, where it ran the whole characterisation.
+
+The figures before and after are in doc/records.rst (section Benches made cheaper for CI: figures before and after), and README records the CPU time of .ci/run.
+
+Tried and not kept: one ramp deck for both C ramps in turn read C1 0.117 % high, more as the time cut from the ramps grew, so the ramps stay two decks (scratch runs at tt). In the mode sequence, ngspice stops with "timestep too small" at a clock or TEST edge at some corners, on a logic or level-shifter node or in the pad cell's ESD diode, most often at the second and third clock edges after TEST goes from 01 to 10 at ss and ff_cold, and at the last burst at ff. Steps of up to 40, 50 and 100 ns, the sparse solver, steps of up to 20 ns alone, bursts of five and of eight cycles, a larger gmin, a 1 TOhm shunt on every node, a pivot threshold of 0.1, a later last TEST change and clock edges of 0.2 ns each moved the stops but left at least one corner stopped (scratch runs of the bench at the five corners). ngspice's own current tolerance of 1 pA, in place of the configuration's 100 pA, is kept, because the logic and level shifters hold their states on currents under 100 pA. Where the mode sequence still stops, the bench runs it once more with steps of up to 20 ns and prints which attempt it read (``sequence_attempt``); when that stops too, the bench fails. In the runs of the bench at each corner on the working tree, the first attempt ran through at tt, ss_hot and ff_cold and the second at ss and ff.
+
+Tone amplitude read with the DC level leaking in
+------------------------------------------------
+
+The system bench read its 100 kHz and 4 MHz tones by correlating VOUT with a sine and a cosine over an even grid from the first to the last time point inside 35 to 55 us, both ends included. The window then held a little more or less than whole periods, depending on where the time points fell, and the 1.65 V DC level of VOUT leaked into both readings. The 4 MHz tone is about 1 % of the 100 kHz one at the output, so a leak of a few parts in 10^5 of the DC level is enough to move it by a large share. On the same record of fe61b61's deck (``signoff sim`` of bench system with the time-out raised, outside CI) the old reading gave a gain of -6.630 dB and a rejection of 36.64 dB at tt, and -6.414 dB and 30.23 dB at ff_cold, where the same samples read over whole periods give -6.357 dB and 39.88 dB at tt, and -6.250 dB and 31.73 dB at ff_cold. Both checks passed either way, but the figures meant little, and any change of time step moved them. Fix: winc/measure.py reads a tone over a window that holds a whole number of its periods, given by its start and stop and not by the time points, resampled evenly without the end point (``tone_amplitude``, with pytest cases). The bench's window holds one period of 100 kHz and 40 of 4 MHz, so the DC level and the other tone add nothing. With it, scratch runs at tt of fe61b61's deck with the clock in bursts read 43.56 dB of rejection with a 50 ns step against 39.94 dB with the 10 ns step, because the integration damps the 4 MHz tone, so the tones keep their 10 ns step.

@@ -205,3 +205,231 @@ Run: ``make offset-200 JOBS=6`` on commit 694e3fe, 49 minutes on 8 cores shared 
 
 The mean less and plus three sigma of the offset is -31.2 to +44.8 mV, inside the specification's +-75 mV with 30 mV to spare at the upper end; signoff's output_offset row over these 200 samples reads 44.8 mV, met. The 30 samples of CI (.ci/run over 6fb4ade) gave -25.0 to +44.1 mV.
 
+
+Benches made cheaper for CI: figures before and after
+-----------------------------------------------------
+
+The system, tuned, offset and model benches were made cheaper so that .ci/run fits a machine with two cores (doc/failures.rst, section CI over its time-out in the whole-circuit bench). Each table sets a bench's figures at tt and at the corner where the change matters most, before (``signoff sim`` of the bench on a copy of commit fe61b61, with the system bench's time-out raised to 90 minutes so that it could finish) and after (``signoff sim`` of the bench on the working tree that became the commit of this change). Every run was made on this project's 8-core machine, outside CI.
+
+Tuned bench
+~~~~~~~~~~~
+
+The Gm search reads 8 of the 22 grid points at tt and at ss_hot instead of all of them, its sweeps step at up to 50 ns instead of 20 ns, and the ramps at up to 100 ns with no 2 ns print step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+   * - Tuned VC (V)
+     - 1.81805
+     - 1.8184
+     - 2.4885
+     - 2.4892
+   * - C1 (pF)
+     - 2.00683
+     - 2.0067
+     - 2.1869
+     - 2.187
+   * - Pad and channel, C(11) (pF)
+     - 20.2876
+     - 20.288
+     - 20.317
+     - 20.317
+   * - Highest Gm of the grid over the target
+     - 1.79378
+     - 1.7942
+     - 1.1166
+     - 1.1162
+   * - Passband edge (MHz)
+     - 1.0049
+     - 1.0052
+     - 1.0188
+     - 1.0191
+   * - Edge at 0.05 / 0.15 pF (MHz)
+     - 1.01039 / 0.99958
+     - 1.0107 / 0.9999
+     - 1.024 / 1.0137
+     - 1.0243 / 1.014
+   * - Ripple (dB)
+     - 1.00
+     - 1.00
+     - 1.0124
+     - 1.0125
+   * - DC gain (dB)
+     - -6.27318
+     - -6.2731
+     - -6.3215
+     - -6.3215
+   * - Supply rejection (dB)
+     - 36.1862
+     - 36.185
+     - 34.889
+     - 34.885
+   * - THD (dB)
+     - -54.8472
+     - -54.853
+     - -58.826
+     - -58.844
+   * - Output noise (uVrms)
+     - 503.949
+     - 503.8
+     - 484.27
+     - 484.14
+   * - Settling (us)
+     - 2.41712
+     - 2.4164
+     - 2.3939
+     - 2.3932
+
+The tuned VC moves by +0.02 % at tt and +0.03 % at ss_hot, and the edge by +0.03 % at both, against 0.1 % of edge. Most of it is the 50 ns step of the Gm sweep, which reads Gm about 0.02 % lower near the target than the 20 ns step (scratch runs at tt of the same tester code with both steps); the rest is the 100 ns step of the ramps, which moves C1 by -0.009 % at tt and +0.005 % at ss_hot.
+
+Offset bench
+~~~~~~~~~~~~
+
+Each sample starts its Gm search from the typical part's 1.82 V, reads the two grid points around it (1.8 and 1.9 V in all 30 samples), and then runs one deck for its offset and passband, where it ran the whole characterisation before. The 30 samples are the same mismatch draws before and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, 30 samples at tt
+     - Before
+     - After
+   * - Output offset, mean - 3 sigma to mean + 3 sigma (mV)
+     - -25.001 to +44.072
+     - -24.981 to +44.069
+   * - Worst change of one sample's offset (mV)
+     -
+     - 0.020 (sample 14)
+   * - Tuned VC of the samples (V)
+     - 1.80337 to 1.83431
+     - 1.80385 to 1.83461
+   * - Passband edge of the samples (MHz)
+     - 0.98955 to 1.02249
+     - 0.99003 to 1.02292
+   * - Worst change of one sample's edge
+     -
+     - +0.056 % (sample 4)
+   * - Ripple of the samples (dB)
+     - 1.000 to 1.0118
+     - 1.000 to 1.0118
+   * - DC gain of the samples (dB)
+     - -6.35347 to -6.21566
+     - -6.35336 to -6.21562
+
+Model bench
+~~~~~~~~~~~
+
+The model bench tunes the extracted core with the tester procedure started from the model's VC, and measures its passband from the tuning's operating point. The model's own figures do not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+   * - Core's tuned VC (V)
+     - 1.818
+     - 1.8184
+     - 2.4885
+     - 2.4892
+   * - Core's edge (MHz)
+     - 1.0049
+     - 1.0053
+     - 1.0188
+     - 1.0191
+   * - Model's edge (MHz)
+     - 1.0094
+     - 1.0094
+     - 1.0196
+     - 1.0196
+   * - Model against core, edge (``model_agreement``, %)
+     - 0.447
+     - 0.410
+     - 0.079
+     - 0.051
+   * - Edge drift of the model tuned at 27 C (``model_temperature_drift``, %)
+     - 19.375
+     - 19.375
+     - 21.674
+     - 21.674
+
+System bench
+~~~~~~~~~~~~
+
+Before, one ngspice run took the power-up, the tones and the mode sequence with CLK running at 4 MHz throughout and a 10 ns step; after, three runs take them with CLK in bursts (benches/system.py). ff_cold is the corner where the tones differ most. The tones before are given twice: as the bench printed them, and as read from the same record over whole periods (doc/failures.rst, section Tone amplitude read with the DC level leaking in). The mode sequence after is the first attempt at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt before
+     - tt after
+     - ff_cold before
+     - ff_cold after
+   * - gm_h, cap_h, cut_h during power-up, highest share of VDD
+     - 1.49e-5, 1.49e-5, 4.10e-4
+     - 1.50e-5, 1.49e-5, 4.10e-4
+     - 1.22e-5, 1.21e-5, 3.45e-4
+     - 1.22e-5, 1.22e-5, 3.45e-4
+   * - S1 gate during power-up, lowest share of VDD
+     - 0.99997
+     - 0.99997
+     - 0.99997
+     - 0.99997
+   * - VOUT - VCM at rest after power-up (mV)
+     - 7.9492
+     - 7.9492
+     - 6.0582
+     - 6.0582
+   * - Gain at 100 kHz (dB), as printed / over whole periods
+     - -6.6302 / -6.3571
+     - -6.3573
+     - -6.414 / -6.2498
+     - -6.2500
+   * - 4 MHz below 100 kHz (dB), as printed / over whole periods
+     - 36.637 / 39.884
+     - 39.941
+     - 30.228 / 31.727
+     - 31.797
+   * - Gm monitor at the nominal VC (uA/V)
+     - 6.2482
+     - 6.2482
+     - 8.2713
+     - 8.2713
+   * - Gm monitor at VC = 1.0 V (uA/V)
+     - 1.8207
+     - 1.8243
+     - 2.2226
+     - 2.2219
+   * - C(10) / C(11) (pF)
+     - 22.296 / 20.288
+     - 22.296 / 20.288
+     - 22.099 / 20.270
+     - 22.099 / 20.270
+   * - C1 = C(10) - C(11) (pF)
+     - 2.0078
+     - 2.0078
+     - 1.8285
+     - 1.8284
+   * - VOUT after the return to normal, from before (mV)
+     - -5.0e-6
+     - -2.2e-5
+     - 5.3e-6
+     - 9.0e-7
+   * - Failed checks, power-up / mode sequence
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+
+Over whole periods the tones agree within 0.06 dB before and after. The rest of the difference is the 4 MHz clock, which ran during the tones before and is held still during them after, so its feedthrough no longer adds to the 4 MHz tone. The Gm monitor at VC = 1.0 V moves by +0.2 % at tt, where it reads 29 % of the nominal Gm against a check that it lies between -5 % of 6.2 uA/V and the nominal reading.

@@ -151,6 +151,30 @@ def test_unsettled_or_missing_step_fails():
         measure.settling_time(time, np.full(time.size, 1.65), 6e-6)
 
 
+def test_tone_amplitudes_over_a_dc_level():
+    # an uneven record, as a transient writes it, with two tones about 1.65 V
+    steps = np.random.default_rng(3).uniform(4e-9, 10e-9, 9000)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    wave = 1.65 + 0.024 * np.sin(2 * math.pi * 1e5 * time + 0.3) + 0.5e-3 * np.cos(2 * math.pi * 4e6 * time)
+    assert measure.tone_amplitude(time, wave, 1e5, 13e-6, 33e-6) == pytest.approx(0.024, rel=1e-4)
+    # linear interpolation between points up to 10 ns apart takes about 0.3 % off a 4 MHz tone
+    assert measure.tone_amplitude(time, wave, 4e6, 13e-6, 33e-6) == pytest.approx(0.5e-3, rel=5e-3)
+    assert measure.tone_amplitude(time, wave, 2e5, 13e-6, 33e-6) < 1e-7
+    level = measure.tone_amplitude(time, wave - 1.65, 1e5, 13e-6, 33e-6)
+    assert measure.tone_amplitude(time, wave, 1e5, 13e-6, 33e-6) == pytest.approx(level, rel=1e-9)
+
+
+def test_tone_window_checks():
+    time = np.linspace(0, 40e-6, 4001)
+    wave = np.sin(2 * math.pi * 1e5 * time)
+    with pytest.raises(MeasurementError, match="whole number"):
+        measure.tone_amplitude(time, wave, 1e5, 13e-6, 28e-6)
+    with pytest.raises(MeasurementError, match="cover"):
+        measure.tone_amplitude(time, wave, 1e5, 30e-6, 50e-6)
+    with pytest.raises(MeasurementError):
+        measure.tone_amplitude(time[:2], wave[:2], 1e5, 0, 10e-6)
+
+
 def test_known_harmonics():
     frequency = 200e3
     rng = np.random.default_rng(3)

@@ -155,6 +155,142 @@ def test_bracket_across_a_dropped_point_fails():
         tester.tuned_vc(grid, gm, TARGET)
 
 
+# COARSE AND FINE SEARCH
+
+class Reader:
+    """Gm readings of a known law, with a record of each pass."""
+
+    def __init__(self, law):
+        self.law, self.passes = law, []
+
+    def __call__(self, name, points):
+        self.passes.append((name, np.array(points)))
+        return self.law(np.array(points))
+
+
+def test_coarse_grid_keeps_both_ends_and_order():
+    grid = tester.vc_grid(3.3)
+    np.testing.assert_allclose(tester.coarse_grid(grid), [1.0, 1.4, 1.8, 2.2, 2.6, 3.0, 3.1])
+    np.testing.assert_allclose(tester.coarse_grid(grid[::-1]), [3.1, 3.0, 2.6, 2.2, 1.8, 1.4, 1.0])
+    np.testing.assert_allclose(tester.coarse_grid(tester.vc_grid(3.0)), [1.0, 1.4, 1.8, 2.2, 2.6, 2.8])
+
+
+def test_neighbours_of_an_estimate():
+    grid = tester.vc_grid(3.3)
+    np.testing.assert_allclose(tester.neighbours(grid, 2.2348), [2.2, 2.3])
+    np.testing.assert_allclose(tester.neighbours(grid[::-1], 1.85), [1.9, 1.8])
+    np.testing.assert_allclose(tester.neighbours(grid, 3.1), [3.0, 3.1])
+    np.testing.assert_allclose(tester.neighbours(grid, 1.0), [1.0, 1.1])
+    with pytest.raises(TuningError, match="outside"):
+        tester.neighbours(grid, 3.2)
+
+
+def test_search_synthetic_linear_ota():
+    grid = tester.vc_grid(3.3)
+    reader = Reader(linear_gm)
+    assert tester.search(grid, reader, TARGET) == pytest.approx(known_vc(), abs=1e-9)
+    assert [name for name, _ in reader.passes] == ["coarse", "fine"]
+    np.testing.assert_allclose(reader.passes[1][1], [2.2, 2.3])
+    assert sum(points.size for _, points in reader.passes) == 9
+
+
+def test_search_matches_every_grid_point_in_both_orders():
+    grid = tester.vc_grid(3.3)
+
+    def curved(vc):
+        return 3e-6 * np.maximum(vc - 1.1, 0) ** 1.5
+
+    full = tester.tuned_vc(grid, curved(grid), TARGET)
+    ascending = Reader(curved)
+    descending = Reader(curved)
+    assert tester.search(grid, ascending, TARGET) == full
+    assert tester.search(grid[::-1], descending, TARGET) == full
+    assert np.all(np.diff(descending.passes[0][1]) < 0) and np.all(np.diff(descending.passes[1][1]) < 0)
+
+
+def test_search_records_its_readings():
+    grid = tester.vc_grid(3.3)
+    readings = {}
+    vc = tester.search(grid, Reader(linear_gm), TARGET, readings=readings)
+    assert sorted(readings) == pytest.approx([1.0, 1.4, 1.8, 2.2, 2.3, 2.6, 3.0, 3.1])
+    assert readings[2.2] < TARGET < readings[2.3] and 2.2 < vc < 2.3
+
+
+def test_search_steps_out_where_the_neighbours_miss():
+    grid = tester.vc_grid(3.3)
+
+    def bent(vc):
+        # steep above 2.5 V only, so the chord from 2.2 to 2.6 V puts the estimate one grid interval low
+        return 1e-6 + 2e-6 * (vc - 1.0) + 40e-6 * np.maximum(vc - 2.5, 0)
+
+    reader = Reader(bent)
+    full = tester.tuned_vc(grid, bent(grid), TARGET)
+    assert tester.search(grid, reader, TARGET) == pytest.approx(full, abs=1e-12)
+    names = [name for name, _ in reader.passes]
+    assert names[:2] == ["coarse", "fine"] and len(names) > 2
+    assert all(points.size == 1 for _, points in reader.passes[2:])
+
+
+def test_search_swapped_sign_fails_in_the_coarse_pass():
+    grid = tester.vc_grid(3.3)
+    reader = Reader(lambda vc: -linear_gm(vc))
+    with pytest.raises(TuningError, match="sign"):
+        tester.search(grid, reader, TARGET)
+    assert [name for name, _ in reader.passes] == ["coarse"]
+
+
+def test_search_without_bracket_fails():
+    grid = tester.vc_grid(3.3)
+    with pytest.raises(TuningError, match="above every"):
+        tester.search(grid, Reader(lambda vc: 0.4 * linear_gm(vc)), TARGET)
+
+
+def test_search_reading_lost_in_the_fine_pass_fails():
+    grid = tester.vc_grid(3.3)
+
+    def lost(vc):
+        gm = linear_gm(vc)
+        gm[np.isclose(vc, 2.3)] = 0.0
+        return gm
+
+    with pytest.raises(TuningError, match="bracket"):
+        tester.search(grid, Reader(lost), TARGET)
+
+
+def test_search_from_an_estimate_reads_only_its_neighbours():
+    grid = tester.vc_grid(3.3)
+    reader = Reader(linear_gm)
+    # known_vc() is 2.2347 V, so an estimate of 2.25 V lies in the right grid interval
+    assert tester.search(grid, reader, TARGET, estimate=2.25) == pytest.approx(known_vc(), abs=1e-9)
+    assert [name for name, _ in reader.passes] == ["fine"]
+    np.testing.assert_allclose(reader.passes[0][1], [2.2, 2.3])
+
+
+def test_search_from_a_wrong_estimate_steps_out_to_the_same_bracket():
+    grid = tester.vc_grid(3.3)
+    full = tester.tuned_vc(grid, linear_gm(grid), TARGET)
+    for estimate in (1.05, 3.05):
+        reader = Reader(linear_gm)
+        assert tester.search(grid, reader, TARGET, estimate=estimate) == pytest.approx(full, abs=1e-12)
+        names = [name for name, _ in reader.passes]
+        assert "coarse" not in names and len(names) > 2
+        assert all(points.size == 1 for _, points in reader.passes[1:])
+
+
+def test_search_from_an_estimate_outside_the_grid_fails():
+    grid = tester.vc_grid(3.3)
+    reader = Reader(linear_gm)
+    with pytest.raises(TuningError, match="outside the grid"):
+        tester.search(grid, reader, TARGET, estimate=0.5)
+    assert reader.passes == []
+
+
+def test_search_with_a_short_pass_fails():
+    grid = tester.vc_grid(3.3)
+    with pytest.raises(TuningError, match="points where"):
+        tester.search(grid, lambda name, points: linear_gm(points)[:-1], TARGET)
+
+
 def test_gm_schedule():
     grid = tester.vc_grid(3.3)
     sweep = tester.gm_schedule(list(grid), 1.65, 3.2e-6)
@@ -195,7 +331,11 @@ def test_end_to_end_c1(synthetic_tuning):
 @needs_ngspice
 def test_end_to_end_vc_within_tuning_residual(synthetic_tuning):
     tuning, _, _ = synthetic_tuning
-    assert tuning.grid.size == 22
+    grid = tester.vc_grid(3.3)
+    assert tuning.points.size < grid.size and np.all(np.isin(tuning.points, grid))
+    assert tuning.points[0] == grid[0] and tuning.points[-1] == grid[-1]
+    below, above = grid[grid <= tuning.vc].max(), grid[grid > tuning.vc].min()
+    assert below in tuning.points and above in tuning.points
     assert linear_gm(tuning.vc) == pytest.approx(tester.gm_target(tuning.c1), rel=0.015)
 
 

@@ -182,6 +182,28 @@ def harmonic_distortion(time, signal, frequency, start, periods, highest=HIGHEST
     return float(10 * np.log10(np.sum(harmonics ** 2) / fundamental ** 2))
 
 
+def tone_amplitude(time, signal, frequency, start, stop):
+    """Peak amplitude at one frequency over [start, stop), which must hold a whole number of its periods.
+
+    The record is resampled evenly, at a quarter of its typical step, over the window without its end
+    point, so a DC level or another tone with whole periods in the window adds nothing.
+    """
+    time, signal = _record(time, signal)
+    if not (math.isfinite(frequency) and frequency > 0 and stop > start):
+        raise MeasurementError("a tone needs a positive frequency and a window")
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasurementError(f"the window holds {periods:.6g} periods of {frequency:.6g} Hz, not a whole number")
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasurementError("the record does not cover the tone window")
+    inside = (time >= start) & (time <= stop)
+    step = float(np.median(np.diff(time[inside]))) if np.count_nonzero(inside) > 2 else float(np.median(np.diff(time)))
+    count = max(int(math.ceil(4 * (stop - start) / step)), 16 * int(round(periods)))
+    even = start + np.arange(count) * (stop - start) / count
+    phase = np.exp(-2j * math.pi * frequency * (even - start))
+    return float(2 * abs(np.mean(np.interp(even, time, signal) * phase)))
+
+
 # BENCH RUNS
 
 @dataclass
@@ -197,9 +219,12 @@ class Figures:
     settle: float
 
 
-def _operating_point(setup, folder, vc):
-    """Node voltages of normal mode at the tuned VC, found with KLU, as .nodeset lines."""
-    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=f"dc {setup.vdd / 2:.9g}") + fixture.KLU
+def _operating_point(setup, folder, vc, start=""):
+    """Node voltages of normal mode at vc, found with KLU, as .nodeset lines.
+
+    start: .nodeset lines of a nearby operating point of the same part, which spare ngspice its search.
+    """
+    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=f"dc {setup.vdd / 2:.9g}") + fixture.KLU + start
     table = ngspice.run(ngspice.deck(setup, "winc tuned operating point", body, "op\nwrite op.raw all"), folder,
                         ["op"]).table("op")
     # The models' internal nodes carry a '#' and cannot be set.
@@ -244,13 +269,20 @@ def _ac_run(setup, folder, vc, start):
                        ["ac_nominal", "ac_supply", "ac_min", "ac_max", "noise"])
 
 
-def passband(setup, folder, vc):
-    """Edge, ripple and DC gain from one AC run in normal mode at the nominal load."""
-    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=f"dc {setup.vdd / 2:.9g} ac 1") + fixture.KLU
+def passband(setup, folder, vc, start=""):
+    """Edge, ripple and DC gain from one AC run in normal mode at the nominal load.
+
+    start: .nodeset lines of a nearby operating point of the same part (Tuning.start).
+    """
+    body = fixture.fixture(setup.vdd, setup.vddl, "normal", vc, signal=f"dc {setup.vdd / 2:.9g} ac 1") + fixture.KLU + start
     control = ["save v(vout)", f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}", "write ac.raw v(vout)"]
     table = ngspice.run(ngspice.deck(setup, "winc passband", body, "\n".join(control)), folder, ["ac"]).table("ac")
-    freq = table["frequency"].real
-    gain = gain_db(table["v(vout)"])
+    return passband_figures(table["frequency"].real, table["v(vout)"])
+
+
+def passband_figures(freq, response):
+    """Edge, ripple and DC gain of a response sweep."""
+    gain = gain_db(response)
     edge = passband_edge(freq, gain)
     return edge, ripple(freq, gain, edge), dc_gain(freq, gain)
 
@@ -271,16 +303,19 @@ def tone_distortion(setup, folder, vc, peak, start):
     return harmonic_distortion(table["time"].real, table["v(vout)"].real, TONE, TONE_SETTLE * period, TONE_PERIODS)
 
 
-def operating_point(setup, folder, vc):
-    """The .nodeset lines of normal mode at vc, for the transient runs."""
-    return _operating_point(setup, folder, vc)
+def operating_point(setup, folder, vc, start=""):
+    """The .nodeset lines of normal mode at vc, for later runs."""
+    return _operating_point(setup, folder, vc, start)
 
 
-def characterise(setup, folder, vc):
-    """AC at three loads, supply AC, noise, step and tone, all in normal mode at the tuned VC."""
+def characterise(setup, folder, vc, start=""):
+    """AC at three loads, supply AC, noise, step and tone, all in normal mode at the tuned VC.
+
+    start: .nodeset lines of a nearby operating point of the same part (Tuning.start), for the first run.
+    """
     folder = Path(folder)
     vcm = setup.vdd / 2
-    start = _operating_point(setup, folder / "op", vc)
+    start = _operating_point(setup, folder / "op", vc, start)
     ac = _ac_run(setup, folder / "ac", vc, start)
     nominal = ac.table("ac_nominal")
     freq = nominal["frequency"].real

@@ -233,11 +233,12 @@ class Ladder:
         c_monitor = self.ramp_capacitance("c_monitor", self.p.ota.vc)
         c1 = tester.node_capacitance(c_monitor, c_reference)
         target = tester.gm_target(c1)
-        grid = tester.vc_grid(self.p.vdd)
-        gm = np.array([self.gm_reading(vc) for vc in grid])
-        tuning = tester.Tuning(c_reference, c_monitor, c1, target, grid, gm, math.nan)
-        tuning.vc = tester.tuned_vc(grid, gm, target)
-        return tuning
+        grid, readings = tester.vc_grid(self.p.vdd), {}
+        vc = tester.search(grid, lambda name, points: [self.gm_reading(v) for v in points],
+                           target, readings=readings)
+        points = np.array(sorted(readings))
+        return tester.Tuning(c_reference, c_monitor, c1, target, grid, points,
+                             np.array([readings[v] for v in points.tolist()]), vc)
 
     # SMALL SIGNAL
 
