@@ -157,7 +157,7 @@ The first ``make thd`` read -62.7 dB on the model at tt and 200 mV peak, where t
 CI over its time-out in the whole-circuit bench
 -----------------------------------------------
 
-A clean clone of commit fe61b61 run as CI runs it ended in SIGNOFF FAIL after 2979 s on 8 cores: the system bench had not finished within signoff's 30-minute time-out at tt, ss, ff and ff_cold, and only ss_hot finished, in 29 minutes. That run's folders put the whole of .ci/run at about 320 CPU-minutes: about 150 in the system bench, 108 in the 30 offset samples, 30 in the tuned bench, 20 in the model bench and 15 in the rest. A machine with two cores would need close to three hours. The causes:
+CI's run of a clean clone of commit fe61b61 ended in SIGNOFF FAIL after 2979 s on 8 cores: the system bench had not finished within signoff's 30-minute time-out at tt, ss, ff and ff_cold, and only ss_hot finished, in 29 minutes. By the run folders of that run, as CI reported them, the whole of .ci/run took about 320 CPU-minutes: about 150 in the system bench, 108 in the 30 offset samples, 30 in the tuned bench, 20 in the model bench and 15 in the rest. A machine with two cores would need close to three hours. The causes:
 
 - The system bench ran CLK at 4 MHz from 17 us to 136 us, and every clock edge costs ngspice about 40 time points. At tt it took 40781 time points (``signoff sim`` of bench system at tt on a copy of fe61b61 with the bench's time-out raised to 90 minutes, outside CI). The whole circuit with its logic costs about 13 ms a Newton iteration on this machine, and about 4 iterations a time point.
 - The tester procedure read Gm at every point of its grid, 22 points at 3.3 V, each held for 5.22 us at a 20 ns step, and the tuned, offset and model benches all run it.
@@ -173,7 +173,7 @@ Fix, with every locked row, corner, sample count and check kept:
 
 The figures before and after are in doc/records.rst (section Benches made cheaper for CI: figures before and after), and README records the CPU time of .ci/run.
 
-Tried and not kept: one ramp deck for both C ramps in turn read C1 0.117 % high, more as the time cut from the ramps grew, so the ramps stay two decks (scratch runs at tt). In the mode sequence, ngspice stops with "timestep too small" at a clock or TEST edge at some corners, on a logic or level-shifter node or in the pad cell's ESD diode, most often at the second and third clock edges after TEST goes from 01 to 10 at ss and ff_cold, and at the last burst at ff. Steps of up to 40, 50 and 100 ns, the sparse solver, steps of up to 20 ns alone, bursts of five and of eight cycles, a larger gmin, a 1 TOhm shunt on every node, a pivot threshold of 0.1, a later last TEST change and clock edges of 0.2 ns each moved the stops but left at least one corner stopped (scratch runs of the bench at the five corners). ngspice's own current tolerance of 1 pA, in place of the configuration's 100 pA, is kept, because the logic and level shifters hold their states on currents under 100 pA. Where the mode sequence still stops, the bench runs it once more with steps of up to 20 ns and prints which attempt it read (``sequence_attempt``); when that stops too, the bench fails. In the runs of the bench at each corner on the working tree, the first attempt ran through at tt, ss_hot and ff_cold and the second at ss and ff.
+Tried and not kept: one ramp deck for both C ramps in turn read C1 0.117 % high, more as the time cut from the ramps grew, so the ramps stay two decks (scratch runs at tt). In the mode sequence, ngspice stops with "timestep too small" at a clock or TEST edge at some corners, on a logic or level-shifter node or in the pad cell's ESD diode, most often at the second and third clock edges after TEST goes from 01 to 10 at ss and ff_cold, and at the last burst at ff. Steps of up to 40, 50 and 100 ns, the sparse solver, steps of up to 20 ns alone, bursts of five and of eight cycles, a larger gmin, a 1 TOhm shunt on every node, a pivot threshold of 0.1, a later last TEST change and clock edges of 0.2 ns each moved the stops but left at least one corner stopped (scratch runs of the bench at the five corners). ngspice's own current tolerance of 1 pA, in place of the configuration's 100 pA, is kept, because the logic and level shifters hold their states on currents under 100 pA. Where the mode sequence still stops, the bench runs it once more with steps of up to 20 ns and prints which attempt it read (``sequence_attempt``); when that stops too, the bench fails. In the runs of the bench at each corner on the working tree, and again in .ci/run over commit 1fb6e14, the first attempt ran through at tt, ss_hot and ff_cold and the second at ss and ff. With it .ci/run used 104.4 CPU-minutes, 14 more than the aim of 90 (README, section CI time); the first attempts that stopped cost about 8 of them.
 
 Tone amplitude read with the DC level leaking in
 ------------------------------------------------
