@@ -70,7 +70,8 @@ def sequence(setup):
         except ngspice.SimulationError as error:
             if attempt == len(SEQUENCE_STEPS) or "timestep too small" not in str(error).lower():
                 raise
-            (setup.folder / "system_retries.log").open("a").write(f"{name}: {error}\n")
+            with open(setup.folder / "system_retries.log", "a") as retries:
+                retries.write(f"{name}: {error}\n")
             continue
         wave["attempt"] = attempt
         return wave

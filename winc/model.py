@@ -236,9 +236,7 @@ class Ladder:
         grid, readings = tester.vc_grid(self.p.vdd), {}
         vc = tester.search(grid, lambda name, points: [self.gm_reading(v) for v in points],
                            target, readings=readings)
-        points = np.array(sorted(readings))
-        return tester.Tuning(c_reference, c_monitor, c1, target, grid, points,
-                             np.array([readings[v] for v in points.tolist()]), vc)
+        return tester.Tuning(c_reference, c_monitor, c1, target, grid, *tester.reading_table(readings), vc)
 
     # SMALL SIGNAL
 

@@ -171,6 +171,12 @@ def vc_grid(vdd, start=GRID_START, margin=GRID_MARGIN, step=GRID_STEP, descendin
 
 # SEARCH
 
+def reading_table(readings):
+    """The VC points of a {VC: Gm} record, ascending, and the Gm readings at them."""
+    points = np.array(sorted(readings))
+    return points, np.array([readings[vc] for vc in points.tolist()])
+
+
 def coarse_grid(grid, every=COARSE_EVERY):
     """Every few points of the grid from its bottom, and its top, in the grid's own order."""
     grid = _series("VC grid", grid)
@@ -233,8 +239,7 @@ def search(grid, read, target, every=COARSE_EVERY, readings=None, estimate=None)
             take(f"fine_{passes}", [ascending[high]])
         else:
             break
-    points = np.array(sorted(readings))
-    return tuned_vc(points, [readings[vc] for vc in points.tolist()], target)
+    return tuned_vc(*reading_table(readings), target)
 
 
 # SCHEDULES
@@ -361,8 +366,6 @@ def tune(setup, folder, grid=None, descending=False, estimate=None):
     try:
         vc = search(grid, read, target, readings=readings, estimate=estimate)
     finally:
-        points = np.array(sorted(readings))
-        tuning = Tuning(c_reference, c_monitor, c1, target, grid, points,
-                        np.array([readings[v] for v in points.tolist()]), vc, start)
+        tuning = Tuning(c_reference, c_monitor, c1, target, grid, *reading_table(readings), vc, start)
         (folder / "tuning.log").write_text(tuning.report())
     return tuning
