@@ -52,7 +52,7 @@ The drawn core passes the kit's DRC deck with no error and matches its schematic
 
 ### CI time
 
-`.ci/run` prints its own CPU time at the end (bash's `times`, for the script and everything it ran) and the wall time of each configuration. Its run over commit 1fb6e14 in a clean clone, with an empty HOME and ../shared beside it, on this project's 8-core machine, exited 0: `signoff run signoff/winc_core.toml` gave SIGNOFF PASS in 45 s of wall time, and `signoff run signoff/winc.toml` gave SIGNOFF OPEN (the two OTA rows of signoff/pending) in 1152 s; the whole script took 1256 s. It used 104.4 CPU-minutes (103 min 10 s of user time and 1 min 13 s of system time), against an aim of 90 CPU-minutes that is not reached. By the spread of the file times in each run folder, the system bench took about 51 minutes over its five corners, of which about 8 went to first attempts of the mode sequence that stopped at ss and at ff (doc/failures.rst, section CI over its time-out in the whole-circuit bench), the 30 offset samples about 22, the tuned bench about 13, the model bench about 10, and the rest under 7; these sums count the wall time of runs that shared the machine, so they are not CPU time. The longest ngspice run was the system bench's second attempt at the mode sequence at ff, 401 s. On a machine with two cores the same work would take about an hour; that is an estimate from the CPU time, not a run. The system bench of commit fe61b61, one ngspice run a corner, took 41 and 44 minutes at tt and ff_cold on the same machine, shared with other runs, with its time-out raised outside CI.
+`.ci/run` prints its own CPU time at the end (bash's `times`, for the script and everything it ran) and the wall time of each configuration. Its run over commit 1fb6e14 in a clean clone, with an empty HOME and ../shared beside it, on this project's 8-core machine, exited 0: `signoff run signoff/winc_core.toml` gave SIGNOFF PASS in 45 s of wall time, and `signoff run signoff/winc.toml` gave SIGNOFF OPEN (the two OTA rows of signoff/pending) in 1152 s; the whole script took 1256 s. It used 104.4 CPU-minutes (103 min 10 s of user time and 1 min 13 s of system time), against an aim of 90 CPU-minutes that is not reached. A second run of the same kind over commit a91df40, which changed no bench's work, exited 0 after 1278 s and used 108.0 CPU-minutes; the spread is that of a shared machine. By the spread of the file times in each run folder, the system bench took about 51 minutes over its five corners, of which about 8 went to first attempts of the mode sequence that stopped at ss and at ff (doc/failures.rst, section CI over its time-out in the whole-circuit bench), the 30 offset samples about 22, the tuned bench about 13, the model bench about 10, and the rest under 7; these sums count the wall time of runs that shared the machine, so they are not CPU time. The longest ngspice run was the system bench's second attempt at the mode sequence at ff, 401 s. On a machine with two cores the same work would take about an hour; that is an estimate from the CPU time, not a run. The system bench of commit fe61b61, one ngspice run a corner, took 41 and 44 minutes at tt and ff_cold on the same machine, shared with other runs, with its time-out raised outside CI.
 
 ![Tuned response at tt](doc/response_tt.png)
 
