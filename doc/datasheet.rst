@@ -91,7 +91,7 @@ Pins
    * - RST_N
      - input
      - VDDL
-     - Asynchronous reset, active low, selects normal mode
+     - Asynchronous reset, active low, selects normal mode. It must be held low until VDDL is up.
 
 Modes
 -----
@@ -140,7 +140,9 @@ to its new value and holds gm_sel and cap_sel low for two clock cycles, which op
 then applies the new state. The new state is therefore complete on the fifth rising edge of CLK
 after TEST changes, and every timing in the procedure below counts from that edge. RST_N low
 forces normal mode at once. Every level shifter holds its true output low while VDDL is off, so the
-macro powers up in normal mode whatever order the supplies come in.
+switches stay in normal mode until VDDL is up. The flip-flops then start in any state, and a select
+that starts high stays high while TEST is 00, so RST_N must be held low until VDDL is up. With that,
+the macro powers up in normal mode in either supply order.
 
 Tuning procedure
 ----------------

@@ -71,7 +71,7 @@ The plan was reviewed before circuit work against the specification alone, by wo
 Review of the first landing
 ---------------------------
 
-A review of the first landing found the first six cases below, each in a run of that landing, and a CI run of a later commit found the seventh. They were fixed before the core was drawn, except where the row says otherwise, and the figures in the last column come from the extracted core unless the bench is ota_headroom.
+A review of the first landing found the first six cases below, each in a run of that landing, a CI run of a later commit found the seventh, and a simulation of the control logic's RTL found the eighth. They were fixed before the core was drawn, except where the row says otherwise, and the figures in the last column come from the extracted core unless the bench is ota_headroom.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,8 @@ A review of the first landing found the first six cases below, each in a run of 
      - major
      - The system bench clocks the logic in short bursts, in three ngspice runs (power-up, mode sequence, and the tones at the 10 ns step); the tester procedure reads Gm over a coarse and a fine pass instead of the whole grid and starts its runs from one operating point; each offset sample runs one deck after its tuning. Every row, corner, sample count and check is kept.
      - The CPU time and each configuration's wall time that .ci/run prints, recorded in README from the final run; the figures before and after in doc/records.rst
+   * - 8
+     - With RST_N high at power-up, a select that starts high with mode 00 stays high while TEST is 00.
+     - minor
+     - RST_N is held low until VDDL is up (datasheet, section Modes).
+     - None. The system bench follows the rule.

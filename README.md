@@ -77,7 +77,7 @@ The drawn core passes the kit's DRC deck with no error and matches its schematic
 | 10 | C monitor | on | off | on | bias cut |
 | 11 | C reference | on | off | off | bias cut |
 
-winc_ctrl synchronises TEST with two flip-flops and holds gm_sel and cap_sel low for two clock cycles on any change before it applies the new state. Every level shifter holds its true output low while VDDL is off, so the macro powers up in normal mode in any supply order.
+winc_ctrl synchronises TEST with two flip-flops and holds gm_sel and cap_sel low for two clock cycles on any change before it applies the new state. Every level shifter holds its true output low while VDDL is off, and RST_N must be held low until VDDL is up because the flip-flops then start in any state, so the macro powers up in normal mode in either supply order.
 
 ## Tester procedure
 
